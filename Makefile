@@ -1,0 +1,35 @@
+# eldrix build and checks
+
+SIGNOFF ?= signoff
+CONFIG := signoff/eldrix.toml
+BLOCK_BENCHES := limiter trim_delay output_stage phase_detector combiner
+CORNER ?= typical
+
+.PHONY: all rtl test pytest signoff typical blocks clean
+
+all: rtl
+
+rtl: build/rtl/eldrix_cal.vvp
+
+build/rtl/eldrix_cal.vvp: rtl/eldrix_cal.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ $<
+
+pytest:
+	python3 -m pytest -q tests
+
+signoff: rtl
+	$(SIGNOFF) run $(CONFIG)
+
+test: pytest signoff
+
+# The whole stage at one corner: power at theta = 90 and 30, then the system bench.
+typical: rtl
+	$(SIGNOFF) sim $(CONFIG) power --corner $(CORNER) --at theta=90,30
+	$(SIGNOFF) sim $(CONFIG) system --corner $(CORNER) --at skew=-8p,8p
+
+blocks:
+	for bench in $(BLOCK_BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
+
+clean:
+	rm -rf build

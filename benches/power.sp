@@ -1,0 +1,29 @@
+* eldrix output power and efficiency after calibration
+.param theta=90 b_skew=0
+.param measure_end=80n
+
+* B lags A by 180 - 2 theta once calibration is done
+.func offset_deg(t, done) {done * (180 - 2 * theta)}
+
+.include stage.inc
+
+.save v(rf) i(vdd) v(done)
+
+* ngspice runs a deck twice when it has both .meas cards and a .control
+* section, so every measure is made in the control section.
+.csparam measure_end={measure_end}
+.csparam carrier={freq}
+.csparam supply={vdd}
+.control
+set wr_singlescale
+set wr_vecnames
+tran 2p $&measure_end
+meas tran done_at when v(done)=$&supply/2 rise=1
+let settle_margin_ns = (measure_end - 10 / carrier - done_at) * 1e9
+print settle_margin_ns
+wrdata waves.dat v(rf) i(vdd)
+echo "freq $&carrier" > windows.txt
+echo "vdd $&supply" >> windows.txt
+echo "measure_end $&measure_end" >> windows.txt
+.endc
+.end

@@ -1,0 +1,42 @@
+* eldrix with its combiner, load, carriers and calibration logic
+.include ../cells/core.spice
+.include ../cells/eldrix.spice
+
+.param freq=2.45e9 clock_period=6.5306e-9 edge=37.5e-12
+.param release=5e-9
+
+vdd vdd 0 {vdd}
+
+* carriers
+* Each is a trapezoid of its own phase, 30 ps from 10% to 90%. B lags A by
+* offset_deg, which the deck defines from the done flag and the schedule.
+.func fraction(x) {x - floor(x)}
+.func trapezoid(x) {max(0, min(1, min(fraction(x) / (edge * freq), (0.5 + edge * freq - fraction(x)) / (edge * freq))))}
+bcarrier_a source_a 0 v = {vdd} * trapezoid(freq * time)
+bcarrier_b source_b 0 v = {vdd} * trapezoid(freq * (time - b_skew) - offset_deg(time, v(done_smooth) / {vdd}) / 360)
+rsource_a source_a in_a 50
+rsource_b source_b in_b 50
+
+xstage in_a in_b out_a out_b t0 t1 t2 t3 t4 early vdd 0 eldrix
+xcombiner out_a out_b rf 0 combiner
+rload rf 0 50
+
+* calibration logic
+vclock clock 0 pulse(0 {vdd} 1n 100p 100p {clock_period / 2 - 100p} {clock_period})
+vreset reset_n 0 pwl(0 0 {release} 0 {release + 100p} {vdd})
+xbuffer_early early_logic early vdd 0 sg13g2_buf_1
+ato_logic [clock reset_n early_logic] [clock_d reset_d early_d] to_logic
+.model to_logic adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=20p fall_delay=20p)
+acalibration [clock_d reset_d early_d] [t4_d t3_d t2_d t1_d t0_d done_d] calibration
+.model calibration d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/eldrix_cal.vvp"]
+afrom_logic [t4_d t3_d t2_d t1_d t0_d done_d] [t4_logic t3_logic t2_logic t1_logic t0_logic done] from_logic
+.model from_logic dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
+xbuffer_t4 t4 t4_logic vdd 0 sg13g2_buf_1
+xbuffer_t3 t3 t3_logic vdd 0 sg13g2_buf_1
+xbuffer_t2 t2 t2_logic vdd 0 sg13g2_buf_1
+xbuffer_t1 t1 t1_logic vdd 0 sg13g2_buf_1
+xbuffer_t0 t0 t0_logic vdd 0 sg13g2_buf_1
+
+* The carrier source follows done through 1 ns, as a real source would.
+rdone done done_smooth 1k
+cdone done_smooth 0 1p

@@ -1,0 +1,175 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+import fourier  # noqa: E402
+from fourier import MeasurementError  # noqa: E402
+
+FREQ = 2.45e9
+PERIOD = 1 / FREQ
+
+
+def sampled(wave, cycles=14, step=1e-12):
+    time = np.arange(0, cycles * PERIOD, step)
+    return time, wave(time)
+
+
+def cosine(amplitude, degrees):
+    return lambda time: amplitude * np.cos(2 * math.pi * FREQ * time + math.radians(degrees))
+
+
+def write_waves(folder, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    text = " ".join(names) + "\n" + "\n".join(" ".join(f"{value:.10e}" for value in row) for row in rows) + "\n"
+    (folder / "waves.dat").write_text(text)
+
+
+# known sines
+
+def test_amplitude_and_phase_of_a_known_cosine():
+    time, wave = sampled(cosine(2.0, 30.0))
+    phasor = fourier.fundamental(time, wave, FREQ, time[-1])
+    assert abs(phasor) == pytest.approx(2.0, rel=2e-3)
+    assert math.degrees(np.angle(phasor)) == pytest.approx(30.0, abs=0.2)
+
+
+def test_sine_lags_cosine_by_90_degrees():
+    time, wave = sampled(lambda t: np.sin(2 * math.pi * FREQ * t))
+    assert math.degrees(np.angle(fourier.fundamental(time, wave, FREQ, time[-1]))) == pytest.approx(-90.0, abs=0.2)
+
+
+def test_later_wave_has_more_negative_phase():
+    time, early = sampled(cosine(1.0, 0.0))
+    late = cosine(1.0, 0.0)(time - 10e-12)
+    shift = np.angle(fourier.fundamental(time, late, FREQ, time[-1]) / fourier.fundamental(time, early, FREQ, time[-1]))
+    assert math.degrees(shift) == pytest.approx(-360 * FREQ * 10e-12, abs=0.1)
+
+
+def test_square_wave_fundamental_is_four_over_pi():
+    time, wave = sampled(lambda t: np.where(np.sin(2 * math.pi * FREQ * t) >= 0, 1.0, -1.0), step=0.2e-12)
+    assert abs(fourier.fundamental(time, wave, FREQ, time[-1])) == pytest.approx(4 / math.pi, rel=3e-3)
+
+
+def test_offset_and_harmonics_are_rejected():
+    time, wave = sampled(lambda t: 0.6 + cosine(0.5, 0.0)(t) + cosine(0.3, 40.0)(2 * t))
+    assert abs(fourier.fundamental(time, wave, FREQ, time[-1])) == pytest.approx(0.5, rel=2e-3)
+
+
+def test_uneven_time_steps():
+    time = np.sort(np.concatenate((np.arange(0, 12 * PERIOD, 3e-12), np.random.default_rng(5).uniform(0, 12 * PERIOD, 2000))))
+    phasor = fourier.fundamental(time, cosine(1.5, -45.0)(time), FREQ, time[-1])
+    assert abs(phasor) == pytest.approx(1.5, rel=2e-3)
+    assert math.degrees(np.angle(phasor)) == pytest.approx(-45.0, abs=0.3)
+
+
+def test_power_of_one_volt_into_50_ohm_is_10_dbm():
+    assert fourier.power_dbm(1.0) == pytest.approx(10.0, abs=1e-9)
+
+
+# windows
+
+def test_window_before_the_waveform_starts_fails():
+    time, wave = sampled(cosine(1.0, 0.0), cycles=8)
+    with pytest.raises(MeasurementError, match="outside"):
+        fourier.fundamental(time, wave, FREQ, time[-1])
+
+
+def test_window_past_the_end_fails():
+    time, wave = sampled(cosine(1.0, 0.0))
+    with pytest.raises(MeasurementError, match="outside"):
+        fourier.fundamental(time, wave, FREQ, time[-1] + 2 * PERIOD)
+
+
+def test_fewer_than_ten_cycles_fails():
+    time, wave = sampled(cosine(1.0, 0.0))
+    with pytest.raises(MeasurementError, match="10 cycles"):
+        fourier.fundamental(time, wave, FREQ, time[-1], cycles=5)
+
+
+def test_coarse_sampling_fails():
+    time, wave = sampled(cosine(1.0, 0.0), step=PERIOD / 3)
+    with pytest.raises(MeasurementError, match="too few"):
+        fourier.fundamental(time, wave, FREQ, time[-1])
+
+
+# files
+
+def test_power_figures_from_files(tmp_path):
+    time, rf = sampled(cosine(math.sqrt(0.1 * 2 * 50), 10.0))
+    write_waves(tmp_path, {"time": time, "v(rf)": rf, "i(vdd)": np.full_like(time, -0.2)})
+    (tmp_path / "windows.txt").write_text(f"freq {FREQ}\nvdd 1.2\nmeasure_end {time[-1]}\n")
+    figures = fourier.power_figures(fourier.read_waves(tmp_path / "waves.dat"), fourier.read_schedule(tmp_path / "windows.txt"))
+    assert figures["pout_dbm"] == pytest.approx(20.0, abs=0.02)
+    assert figures["pdc_mw"] == pytest.approx(240.0, rel=1e-6)
+    assert figures["eff_pct"] == pytest.approx(100 * 100 / 240, rel=5e-3)
+
+
+def test_system_figures_keep_their_order(tmp_path):
+    length = 40
+    time = np.arange(0, length * PERIOD, 1e-12)
+    amplitude = np.select([time < 14 * PERIOD, time < 27 * PERIOD], [2.0, 1.0], 0.02)
+    write_waves(tmp_path, {"time": time, "v(rf)": amplitude * np.cos(2 * math.pi * FREQ * time)})
+    schedule = {"freq": FREQ, "theta90_end": 13.5 * PERIOD, "theta30_end": 26.5 * PERIOD, "theta0_end": time[-1]}
+    figures = fourier.system_figures(fourier.read_waves(tmp_path / "waves.dat"), schedule)
+    assert figures["backoff_db"] == pytest.approx(20 * math.log10(2.0), abs=0.02)
+    assert figures["null_db"] == pytest.approx(20 * math.log10(100.0), abs=0.05)
+
+    swapped = dict(schedule, theta90_end=time[-1], theta0_end=13.5 * PERIOD)
+    assert fourier.system_figures(fourier.read_waves(tmp_path / "waves.dat"), swapped)["null_db"] == pytest.approx(-40.0, abs=0.05)
+
+
+def test_missing_waveform_file_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="no such"):
+        fourier.read_waves(tmp_path / "waves.dat")
+
+
+def test_garbled_line_fails(tmp_path):
+    (tmp_path / "waves.dat").write_text("time v(rf)\n0 1\n1e-12 x7\n2e-12 1\n")
+    with pytest.raises(MeasurementError, match=":3:"):
+        fourier.read_waves(tmp_path / "waves.dat")
+
+
+def test_short_row_fails(tmp_path):
+    (tmp_path / "waves.dat").write_text("time v(rf) i(vdd)\n0 1 2\n1e-12 1\n")
+    with pytest.raises(MeasurementError, match="expected 3"):
+        fourier.read_waves(tmp_path / "waves.dat")
+
+
+def test_missing_column_fails(tmp_path):
+    time, rf = sampled(cosine(1.0, 0.0))
+    write_waves(tmp_path, {"time": time, "v(rf)": rf})
+    with pytest.raises(MeasurementError, match="no column i\\(vdd\\)"):
+        fourier.power_figures(fourier.read_waves(tmp_path / "waves.dat"), {"freq": FREQ, "vdd": 1.2, "measure_end": time[-1]})
+
+
+def test_garbled_schedule_fails(tmp_path):
+    (tmp_path / "windows.txt").write_text("freq 2.45e9\nmeasure_end\n")
+    with pytest.raises(MeasurementError, match=":2:"):
+        fourier.read_schedule(tmp_path / "windows.txt")
+
+
+def test_missing_schedule_line_fails(tmp_path):
+    time, rf = sampled(cosine(1.0, 0.0))
+    with pytest.raises(MeasurementError, match="theta30_end"):
+        fourier.system_figures({"time": time, "v(rf)": rf}, {"freq": FREQ, "theta90_end": time[-1]})
+
+
+def test_command_fails_on_an_empty_folder(tmp_path, capsys):
+    assert fourier.main(["power", str(tmp_path)]) == 1
+    assert "no such" in capsys.readouterr().err
+
+
+def test_command_prints_figures(tmp_path, capsys):
+    time, rf = sampled(cosine(1.0, 0.0))
+    write_waves(tmp_path, {"time": time, "v(rf)": rf, "i(vdd)": np.full_like(time, -0.01)})
+    (tmp_path / "windows.txt").write_text(f"freq {FREQ}\nvdd 1.0\nmeasure_end {time[-1]}\n")
+    assert fourier.main(["power", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
+    assert float(printed["pout_dbm"]) == pytest.approx(10.0, abs=0.01)
+    assert float(printed["pdc_mw"]) == pytest.approx(10.0, rel=1e-6)
+    assert float(printed["eff_pct"]) == pytest.approx(100.0, abs=0.3)

@@ -1,0 +1,161 @@
+#!/usr/bin/env python3
+"""Fundamental, output power and efficiency of eldrix from ngspice transients."""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+CYCLES = 10
+LOAD_OHM = 50.0
+
+
+class MeasurementError(Exception):
+    pass
+
+
+def read_waves(path):
+    """Columns of a file written by wrdata with wr_singlescale and wr_vecnames, keyed by vector name."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such waveform file")
+    lines = path.read_text(errors="replace").split("\n")
+    names = lines[0].split()
+    if not names or names[0] != "time":
+        raise MeasurementError(f"{path}: the first line must name the columns, starting with time")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        if not line.strip():
+            continue
+        words = line.split()
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: not a row of numbers: {line.strip()[:60]}") from None
+        if len(values) != len(names) or not all(map(math.isfinite, values)):
+            raise MeasurementError(f"{path}:{number}: expected {len(names)} finite numbers, found {line.strip()[:60]}")
+        rows.append(values)
+    if len(rows) < 2:
+        raise MeasurementError(f"{path}: holds no waveform")
+    table = np.array(rows)
+    if np.any(np.diff(table[:, 0]) < 0):
+        raise MeasurementError(f"{path}: time runs backwards")
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+def read_schedule(path):
+    """The deck's window ends and settings, one 'name value' a line."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such schedule file")
+    found = {}
+    for number, line in enumerate(path.read_text(errors="replace").split("\n"), start=1):
+        if not line.strip():
+            continue
+        words = line.split()
+        try:
+            found[words[0]] = float(words[1])
+        except (IndexError, ValueError):
+            raise MeasurementError(f"{path}:{number}: expected 'name number', found {line.strip()[:60]}") from None
+        if len(words) != 2 or not math.isfinite(found[words[0]]):
+            raise MeasurementError(f"{path}:{number}: expected 'name number', found {line.strip()[:60]}")
+    return found
+
+
+def _window(time, end, freq, cycles):
+    if cycles < CYCLES:
+        raise MeasurementError(f"a window needs at least {CYCLES} cycles, not {cycles}")
+    start = end - cycles / freq
+    tolerance = 1e-3 / freq
+    if start < time[0] - tolerance or end > time[-1] + tolerance:
+        raise MeasurementError(f"the window {start * 1e9:.3f} to {end * 1e9:.3f} ns lies outside the waveform "
+                               f"({time[0] * 1e9:.3f} to {time[-1] * 1e9:.3f} ns)")
+    samples = np.count_nonzero((time >= start) & (time <= end))
+    if samples < 8 * cycles:
+        raise MeasurementError(f"only {samples} samples in the window, too few for a Fourier over {cycles} cycles")
+    return start
+
+
+def _integral(time, values, start, end):
+    """Trapezoidal integral from start to end, with the ends interpolated."""
+    inside = (time > start) & (time < end)
+    points = np.concatenate(([start], time[inside], [end]))
+    samples = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(end, time, values)]))
+    return np.trapezoid(samples, points) if hasattr(np, "trapezoid") else np.trapz(samples, points)
+
+
+def fundamental(time, values, freq, end, cycles=CYCLES):
+    """Phasor of the fundamental over the cycles that end at end: v = |p| cos(2 pi f t + angle(p))."""
+    start = _window(time, end, freq, cycles)
+    omega = 2 * math.pi * freq
+    dense = np.union1d(time, np.linspace(start, end, 64 * cycles + 1))
+    wave = np.interp(dense, time, values)
+    span = end - start
+    real = _integral(dense, wave * np.cos(omega * dense), start, end) * 2 / span
+    imag = -_integral(dense, wave * np.sin(omega * dense), start, end) * 2 / span
+    return complex(real, imag)
+
+
+def average(time, values, freq, end, cycles=CYCLES):
+    start = _window(time, end, freq, cycles)
+    return _integral(time, values, start, end) / (end - start)
+
+
+def power_dbm(phasor, load=LOAD_OHM):
+    watts = abs(phasor) ** 2 / (2 * load)
+    if watts <= 0:
+        raise MeasurementError("the output has no fundamental")
+    return 10 * math.log10(watts / 1e-3)
+
+
+def _column(waves, name):
+    if name not in waves:
+        raise MeasurementError(f"the waveform file has no column {name} (it has {', '.join(waves)})")
+    return waves[name]
+
+
+def _setting(schedule, name):
+    if name not in schedule:
+        raise MeasurementError(f"the schedule has no line '{name}'")
+    return schedule[name]
+
+
+def power_figures(waves, schedule):
+    """Output power, DC power and efficiency over the last window of the power bench."""
+    time, freq, end = waves["time"], _setting(schedule, "freq"), _setting(schedule, "measure_end")
+    pout = power_dbm(fundamental(time, _column(waves, "v(rf)"), freq, end))
+    supply = -average(time, _column(waves, "i(vdd)"), freq, end) * _setting(schedule, "vdd")
+    if supply <= 0:
+        raise MeasurementError(f"the supply delivers no power ({supply * 1e3:.3g} mW)")
+    return {"pout_dbm": pout, "pdc_mw": supply * 1e3, "eff_pct": 100 * 10 ** (pout / 10) * 1e-3 / supply}
+
+
+def system_figures(waves, schedule):
+    """Output at theta = 90, 30 and 0 after calibration, and the back-off and null."""
+    time, freq, rf = waves["time"], _setting(schedule, "freq"), _column(waves, "v(rf)")
+    found = {f"p{theta}_dbm": power_dbm(fundamental(time, rf, freq, _setting(schedule, f"theta{theta}_end"))) for theta in (90, 30, 0)}
+    found["backoff_db"] = found["p90_dbm"] - found["p30_dbm"]
+    found["null_db"] = found["p90_dbm"] - found["p0_dbm"]
+    return found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=("power", "system"))
+    parser.add_argument("folder", type=Path, help="the run folder holding waves.dat and windows.txt")
+    args = parser.parse_args(argv)
+    try:
+        waves, schedule = read_waves(args.folder / "waves.dat"), read_schedule(args.folder / "windows.txt")
+        figures = (power_figures if args.bench == "power" else system_figures)(waves, schedule)
+    except MeasurementError as error:
+        print(f"fourier: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
