@@ -25,11 +25,11 @@ xdut ain bin early vpd 0 phase_detector
 xbuffer sampled early vdd 0 sg13g2_buf_1
 cflop sampled 0 2f
 
-* Start the filter nodes at their mean level. Otherwise the AC coupling takes about 20 ns to settle.
-.ic v(xdut.fa)={vdd/2} v(xdut.fb)={vdd/2} v(early)=0
+* Start the filter nodes at their mean level, so the six periods are enough to settle.
+.ic v(xdut.f1a)={vdd/2} v(xdut.f1b)={vdd/2} v(xdut.f2a)={vdd/2} v(xdut.f2b)={vdd/2} v(early)=0
 
 .control
-save v(vpd) v(early) v(ain) v(xdut.oa) v(xdut.ob) i(vdetector) v(bin) i(vma) i(vmb)
+save v(vpd) v(early) v(ain) v(xdut.clock) v(xdut.oa) v(xdut.ob) i(vdetector) v(bin) i(vma) i(vmb)
 let period = 1/2.45e9
 let stop = 100p + 6*period
 let now = stop - 20p
@@ -37,8 +37,8 @@ let from = stop - 4*period
 
 * Every vector of the loops is made here, before the first tran. One made later belongs
 * to that run's plot and is gone after the next tran.
-let low = -6
-let high = 10
+let low = -10
+let high = 30
 let steps = 0
 let middle = 0
 let balance = 0
@@ -73,7 +73,7 @@ while side < 2
   reset
   tran 0.2p $&stop
   let half = v(vpd)[0]/2
-  meas tran clock_edge when v(ain)=$&half rise=5
+  meas tran clock_edge when v(xdut.clock)=$&half rise=5
   meas tran early_last find v(early) at=$&now
   if early_last > half
     meas tran output_edge when v(xdut.ob)=$&half fall=1 td=$&clock_edge

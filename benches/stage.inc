@@ -9,11 +9,12 @@ vdd vdd 0 {vdd}
 
 * carriers
 * Each is a trapezoid of its own phase, 30 ps from 10% to 90%. B lags A by
-* offset_deg, which the deck defines from the done flag and the schedule.
+* offset_deg, which the deck defines from the schedule and from source_done,
+* the done flag as the carrier source sees it.
 .func fraction(x) {x - floor(x)}
 .func trapezoid(x) {max(0, min(1, min(fraction(x) / (edge * freq), (0.5 + edge * freq - fraction(x)) / (edge * freq))))}
 bcarrier_a source_a 0 v = {vdd} * trapezoid(freq * time)
-bcarrier_b source_b 0 v = {vdd} * trapezoid(freq * (time - b_skew) - offset_deg(time, v(done_smooth) / {vdd}) / 360)
+bcarrier_b source_b 0 v = {vdd} * trapezoid(freq * (time - b_skew) - offset_deg(time, v(source_done) / {vdd}) / 360)
 rsource_a source_a in_a 50
 rsource_b source_b in_b 50
 
@@ -23,7 +24,6 @@ rload rf 0 50
 
 * calibration logic
 vclock clock 0 pulse(0 {vdd} 1n 100p 100p {clock_period / 2 - 100p} {clock_period})
-vreset reset_n 0 pwl(0 0 {release} 0 {release + 100p} {vdd})
 xbuffer_early early_logic early vdd 0 sg13g2_buf_1
 ato_logic [clock reset_n early_logic] [clock_d reset_d early_d] to_logic
 .model to_logic adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=20p fall_delay=20p)
@@ -36,7 +36,3 @@ xbuffer_t3 t3 t3_logic vdd 0 sg13g2_buf_1
 xbuffer_t2 t2 t2_logic vdd 0 sg13g2_buf_1
 xbuffer_t1 t1 t1_logic vdd 0 sg13g2_buf_1
 xbuffer_t0 t0 t0_logic vdd 0 sg13g2_buf_1
-
-* The carrier source follows done through 1 ns, as a real source would.
-rdone done done_smooth 1k
-cdone done_smooth 0 1p

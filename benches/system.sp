@@ -9,6 +9,11 @@
 
 .include stage.inc
 
+* reset, and the carrier source following done within 1 ns
+vreset reset_n 0 pwl(0 0 {release} 0 {release + 100p} {vdd})
+rdone done source_done 1k
+cdone source_done 0 1p
+
 .save v(rf) v(done) v(t0) v(t1) v(t2) v(t3) v(t4)
 
 * ngspice runs a deck twice when it has both .meas cards and a .control

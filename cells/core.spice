@@ -9,8 +9,8 @@ xout_a delayed_a out_a vdd vss output_stage
 xtrim_b in_b delayed_b centre_b t0 t1 t2 t3 t4 vdd vss trim_delay
 xout_b delayed_b out_b vdd vss output_stage
 
-* window centring for the Chireix offset
-xcentre centre_b vss cap_cmim w=4u l=4u
+* window centring, puts the theta = 0 null near mid-code
+xcentre centre_b vss cap_cmim w=7.4u l=7.4u
 
 xdetector out_a out_b early vdd vss phase_detector
 

@@ -2,43 +2,51 @@
 
 .subckt phase_detector a b early vdd vss
 
-* fundamental filters, 1.9 kohm with about 48 fF, wide rppd for matching
-xra a fa vss rppd w=2u l=14u
-xrb b fb vss rppd w=2u l=14u
-xcfa fa vss cap_cmim w=3u l=3u
-xcfb fb bottom cap_cmim w=3u l=3u
+* Two-pole filters near 2.45 GHz, about 1 kohm with 65 fF, then 1 kohm with 30 fF and the coupling.
+xr1a a f1a vss rppd w=3u l=11u
+xr1b b f1b vss rppd w=3u l=11u
+xc1a f1a vss cap_cmim w=6.6u l=6.6u
+xc1b f1b bottom cap_cmim w=6.6u l=6.6u
+xr2a f1a f2a vss rppd w=3u l=11u
+xr2b f1b f2b vss rppd w=3u l=11u
+xc2a f2a vss cap_cmim w=4.5u l=4.5u
+xc2b f2b vss cap_cmim w=4.5u l=4.5u
 
-* B's filter cap returns to vss through an NMOS that is always on. Its resistance adds a zero to B's filter,
-* so filtered B leads and the balance moves to a later B (about 2.5 ps at typical) in step with the switch Ron.
-xmbias bottom vdd vss vss sg13_lv_nmos w=0.5u l=0.13u
+* B's first filter cap returns to vss through an NMOS that is always on. Its resistance puts a zero
+* in B's filter, so filtered B leads and the balance moves to a later B in step with the switch Ron.
+* The bias covers the step from alignment at theta = 90 to the null at theta = 0, plus half an LSB.
+xmbias bottom vdd vss vss sg13_lv_nmos w=2u l=0.13u
 
-* AC coupling, 150 fF against 40 fF of gate
-xcca fa ga cap_cmim w=10u l=10u
-xccb fb gb cap_cmim w=10u l=10u
-xrga ga common vss rppd w=0.5u l=40u
-xrgb gb common vss rppd w=0.5u l=40u
+* AC coupling, 300 fF against 40 fF of gate. The 1.4 ns time constant lets the duty step of a new
+* trim code die out well within one search step.
+xcca f2a ga cap_cmim w=14u l=14u
+xccb f2b gb cap_cmim w=14u l=14u
+xrga ga common vss rppd w=0.5u l=8u
+xrgb gb common vss rppd w=0.5u l=8u
 
-* common mode at three quarters of vdd, 12 uA
+* common mode at three quarters of vdd, 12 uA, lifted by kickback to about 1 V at typical
 xrtop vdd common vss rppd w=0.5u l=45u
 xrbot1 common middle1 vss rppd w=0.5u l=45u
 xrbot2 middle1 middle2 vss rppd w=0.5u l=45u
 xrbot3 middle2 vss vss rppd w=0.5u l=45u
-xccommon common vss cap_cmim w=10u l=10u
+xccommon common vss cap_cmim w=20u l=20u
 
-* The latch is clocked by a itself. Two inverters from a add about 47 ps at typical,
-* which moved the sample from the filtered crossing to the top of the filtered wave.
+* The latch is clocked from A's edge through two inverters. The filters delay the fundamental by
+* about 55 degrees, which the inverters and the latch's integration use up, so the latch samples
+* near the rising crossing of the filtered waves, while its inputs rise.
+xsq1n clock1 a vss vss sg13_lv_nmos w=2u l=0.13u
+xsq1p clock1 a vdd vdd sg13_lv_pmos w=4u l=0.13u
+xsq2n clock clock1 vss vss sg13_lv_nmos w=4u l=0.13u
+xsq2p clock clock1 vdd vdd sg13_lv_pmos w=8u l=0.13u
 
-* dummy clock gates on B, a copy of the latch's clock gates on A
-xdtail vss b vss vss sg13_lv_nmos w=8u l=0.13u ng=2
-xdprob vdd b vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xdproa vdd b vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xdprpb vdd b vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xdprpa vdd b vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xdeqo vdd b vdd vdd sg13_lv_pmos w=1u l=0.13u
-xdeqp vdd b vdd vdd sg13_lv_pmos w=1u l=0.13u
+* dummy clock input on B
+xdsq1n dummy1 b vss vss sg13_lv_nmos w=2u l=0.13u
+xdsq1p dummy1 b vdd vdd sg13_lv_pmos w=4u l=0.13u
+xdsq2n vss dummy1 vss vss sg13_lv_nmos w=4u l=0.13u
+xdsq2p vdd dummy1 vdd vdd sg13_lv_pmos w=8u l=0.13u
 
 * StrongARM tail
-xtail tail a vss vss sg13_lv_nmos w=8u l=0.13u ng=2
+xtail tail clock vss vss sg13_lv_nmos w=8u l=0.13u ng=2
 
 * input pair, 4 um2 each for matching, B on the left
 xinb pb gb tail vss sg13_lv_nmos w=16u l=0.25u ng=4
@@ -51,13 +59,13 @@ xlna oa ob pa vss sg13_lv_nmos w=8u l=0.2u ng=2
 xlpb ob oa vdd vdd sg13_lv_pmos w=4u l=0.2u ng=2
 xlpa oa ob vdd vdd sg13_lv_pmos w=4u l=0.2u ng=2
 
-* precharge and equalizers, sized to finish within the low half of a at slow_cold
-xprob ob a vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xproa oa a vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xprpb pb a vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xprpa pa a vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xeqo oa a ob vdd sg13_lv_pmos w=1u l=0.13u
-xeqp pa a pb vdd sg13_lv_pmos w=1u l=0.13u
+* precharge and equalizers
+xprob ob clock vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xproa oa clock vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xprpb pb clock vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xprpa pa clock vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xeqo oa clock ob vdd sg13_lv_pmos w=1u l=0.13u
+xeqp pa clock pb vdd sg13_lv_pmos w=1u l=0.13u
 
 * SR latch, set when ob falls
 xs1na early ob s1 vss sg13_lv_nmos w=1u l=0.13u
@@ -70,10 +78,15 @@ xs2pa late oa vdd vdd sg13_lv_pmos w=1u l=0.13u
 xs2pb late early vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * wire load estimates
-cwfa fa vss 2f
-cwfb fb vss 2f
+cwf1a f1a vss 2f
+cwf1b f1b vss 2f
+cwf2a f2a vss 2f
+cwf2b f2b vss 2f
 cwga ga vss 2f
 cwgb gb vss 2f
+cwclock1 clock1 vss 1f
+cwdummy1 dummy1 vss 1f
+cwclock clock vss 3f
 cwtail tail vss 2f
 cwpa pa vss 1f
 cwpb pb vss 1f

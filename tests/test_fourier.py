@@ -115,12 +115,12 @@ def test_system_figures_keep_their_order(tmp_path):
     amplitude = np.select([time < 14 * PERIOD, time < 27 * PERIOD], [2.0, 1.0], 0.02)
     write_waves(tmp_path, {"time": time, "v(rf)": amplitude * np.cos(2 * math.pi * FREQ * time)})
     schedule = {"freq": FREQ, "theta90_end": 13.5 * PERIOD, "theta30_end": 26.5 * PERIOD, "theta0_end": time[-1]}
-    figures = fourier.system_figures(fourier.read_waves(tmp_path / "waves.dat"), schedule)
+    figures = fourier.BENCHES["system"](fourier.read_waves(tmp_path / "waves.dat"), schedule)
     assert figures["backoff_db"] == pytest.approx(20 * math.log10(2.0), abs=0.02)
     assert figures["null_db"] == pytest.approx(20 * math.log10(100.0), abs=0.05)
 
     swapped = dict(schedule, theta90_end=time[-1], theta0_end=13.5 * PERIOD)
-    assert fourier.system_figures(fourier.read_waves(tmp_path / "waves.dat"), swapped)["null_db"] == pytest.approx(-40.0, abs=0.05)
+    assert fourier.BENCHES["system"](fourier.read_waves(tmp_path / "waves.dat"), swapped)["null_db"] == pytest.approx(-40.0, abs=0.05)
 
 
 def test_missing_waveform_file_fails(tmp_path):
@@ -156,7 +156,7 @@ def test_garbled_schedule_fails(tmp_path):
 def test_missing_schedule_line_fails(tmp_path):
     time, rf = sampled(cosine(1.0, 0.0))
     with pytest.raises(MeasurementError, match="theta30_end"):
-        fourier.system_figures({"time": time, "v(rf)": rf}, {"freq": FREQ, "theta90_end": time[-1]})
+        fourier.BENCHES["system"]({"time": time, "v(rf)": rf}, {"freq": FREQ, "theta90_end": time[-1]})
 
 
 def test_command_fails_on_an_empty_folder(tmp_path, capsys):
@@ -173,3 +173,12 @@ def test_command_prints_figures(tmp_path, capsys):
     assert float(printed["pout_dbm"]) == pytest.approx(10.0, abs=0.01)
     assert float(printed["pdc_mw"]) == pytest.approx(10.0, rel=1e-6)
     assert float(printed["eff_pct"]) == pytest.approx(100.0, abs=0.3)
+
+
+def test_recal_figures_need_no_backoff_window(tmp_path):
+    time = np.arange(0, 30 * PERIOD, 1e-12)
+    amplitude = np.where(time < 14 * PERIOD, 1.0, 0.01)
+    figures = fourier.BENCHES["recal"]({"time": time, "v(rf)": amplitude * np.cos(2 * math.pi * FREQ * time)},
+                                       {"freq": FREQ, "theta90_end": 13.5 * PERIOD, "theta0_end": time[-1]})
+    assert set(figures) == {"p90_dbm", "p0_dbm", "null_db"}
+    assert figures["null_db"] == pytest.approx(40.0, abs=0.05)

@@ -132,23 +132,32 @@ def power_figures(waves, schedule):
     return {"pout_dbm": pout, "pdc_mw": supply * 1e3, "eff_pct": 100 * 10 ** (pout / 10) * 1e-3 / supply}
 
 
-def system_figures(waves, schedule):
-    """Output at theta = 90, 30 and 0 after calibration, and the back-off and null."""
+def window_figures(waves, schedule, thetas):
+    """Output at each theta after calibration, from the window that ends at theta<N>_end, and the back-off and null."""
     time, freq, rf = waves["time"], _setting(schedule, "freq"), _column(waves, "v(rf)")
-    found = {f"p{theta}_dbm": power_dbm(fundamental(time, rf, freq, _setting(schedule, f"theta{theta}_end"))) for theta in (90, 30, 0)}
-    found["backoff_db"] = found["p90_dbm"] - found["p30_dbm"]
-    found["null_db"] = found["p90_dbm"] - found["p0_dbm"]
+    found = {f"p{theta}_dbm": power_dbm(fundamental(time, rf, freq, _setting(schedule, f"theta{theta}_end"))) for theta in thetas}
+    if 30 in thetas:
+        found["backoff_db"] = found["p90_dbm"] - found["p30_dbm"]
+    if 0 in thetas:
+        found["null_db"] = found["p90_dbm"] - found["p0_dbm"]
     return found
+
+
+BENCHES = {
+    "power": power_figures,
+    "system": lambda waves, schedule: window_figures(waves, schedule, (90, 30, 0)),
+    "recal": lambda waves, schedule: window_figures(waves, schedule, (90, 0)),
+}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=("power", "system"))
+    parser.add_argument("bench", choices=tuple(BENCHES))
     parser.add_argument("folder", type=Path, help="the run folder holding waves.dat and windows.txt")
     args = parser.parse_args(argv)
     try:
         waves, schedule = read_waves(args.folder / "waves.dat"), read_schedule(args.folder / "windows.txt")
-        figures = (power_figures if args.bench == "power" else system_figures)(waves, schedule)
+        figures = BENCHES[args.bench](waves, schedule)
     except MeasurementError as error:
         print(f"fourier: {error}", file=sys.stderr)
         return 1
