@@ -17,12 +17,13 @@ xc2b f2b vss cap_cmim w=4.5u l=4.5u
 * The bias covers the step from alignment at theta = 90 to the null at theta = 0, plus half an LSB.
 xmbias bottom vdd vss vss sg13_lv_nmos w=2u l=0.13u
 
-* AC coupling, 300 fF against 40 fF of gate. The 1.4 ns time constant lets the duty step of a new
-* trim code die out well within one search step.
+* AC coupling, 300 fF against 40 fF of gate, into about 800 ohm. Kickback charges these nodes by
+* an amount that depends on the decision, so a high resistance here turns into hysteresis: with
+* 4 kohm the search spread 25 codes over 16 ps of skew, with 800 ohm it follows the skew.
 xcca f2a ga cap_cmim w=14u l=14u
 xccb f2b gb cap_cmim w=14u l=14u
-xrga ga common vss rppd w=0.5u l=8u
-xrgb gb common vss rppd w=0.5u l=8u
+xrga ga common vss rppd w=0.5u l=1.5u
+xrgb gb common vss rppd w=0.5u l=1.5u
 
 * common mode at three quarters of vdd, 12 uA, lifted by kickback to about 1 V at typical
 xrtop vdd common vss rppd w=0.5u l=45u

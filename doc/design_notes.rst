@@ -51,6 +51,46 @@ Delay step falls with code
    the resistance the rest. The LSB therefore spreads 0.71 to 1.29 times over corners instead of the
    planned 0.8 to 1.2. This is open.
 
+Phase detector
+--------------
+
+Clock from a filtered copy of A
+   Clocking the StrongARM directly from out_a put the sample near the top of the filtered wave,
+   where its slope is small, and two inverters from out_a added about 47 ps. A squaring chain
+   driven from filtered A did not work either: a 0.3 V sine at 2.45 GHz gets less than unity gain
+   from small inverters, so the clock came 200 to 250 ps late, and large ones cost up to 0.45 mW.
+   The latch is now clocked through two inverters from out_a, after two-pole filters that delay
+   the fundamental by about 55 degrees, so it samples near the rising crossing.
+
+Hysteresis from slow precharge
+   The outputs did not finish precharging within the low half of the clock, so the last winner
+   started lower and won again. Larger precharge devices and PMOS equalisers across both output
+   pairs fixed it.
+
+No regeneration at slow_cold
+   At ss, -40 C and 1.08 V, Vtn + |Vtp| is about 1.2 V and the cross-coupled pair sat below
+   threshold, so early stayed at mid-rail. The common mode went up to three quarters of vdd and
+   the latch devices were widened (8 µm NMOS, 4 µm PMOS).
+
+Detector aligned edges, not fundamentals
+   In the whole stage the first detector balanced about 20 ps away from the alignment of the
+   out_a and out_b fundamentals, although its own bench (ideal squares into 1 pF) showed 2.6 ps.
+   Its filter pole sat near 6 GHz and it sampled at out_a's edge, so it compared edge shapes,
+   which differ between the branches because A's compensation leg is capacitive and B's
+   inductive. Two matched poles near 2.45 GHz fixed most of it: the system bench null at typical
+   went from 22 and 17 dB to 34.9 and 28.1 dB (-8 ps and +8 ps).
+
+Kickback larger than the signal
+   With 2 kΩ filters and 150 fF coupling, kickback swung the latch inputs by about 0.7 V peak to
+   peak against 0.13 V of signal. The filters went to 1 kΩ and the coupling to 300 fF.
+
+Offsets larger than planned
+   Static runs of the whole stage at typical show out_b leading out_a by about 27 ps at
+   theta = 90 with no centring, against the 9.5 ps of the plan, and the theta = 0 null lying
+   about 7 ps of B delay past the theta = 90 alignment, against 1.6 ps. The drain capacitance of
+   the output switches (about 0.6 pF a branch) with the compensation legs makes both larger.
+   The centring cap grew to about 82 fF and the detector bias to match, tuned at typical only.
+
 Benches
 -------
 

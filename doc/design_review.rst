@@ -95,12 +95,13 @@ the bench or row that covers the finding in the project today.
      - The logic waits three control cycles after the reset synchroniser before it decides bit 4,
        so the first capture comes about 4.5 cycles (29 ns) after release and done rises after
        about 9.6 cycles.
-     - ``cal_cycles`` (at most 12) in the system bench; a reset pulse during operation is not
-       simulated yet and is listed as pending.
+     - ``cal_cycles`` (at most 12) in the system bench; ``recal_code``, a one-clock reset pulse
+       at theta = 30 with B 8 ps early, whose code must match the first calibration.
    * - 12
      - The only DC block followed the summing node, so out_a reached out_b through four inductors.
        With carriers stopped and the branches resting at opposite rails, about 75 mA would flow.
      - serious
      - A cap_cmim DC block in series with each T section ahead of the summing node, its reactance
        absorbed in the second inductor.
-     - combiner bench (``dc_a_to_b_ua``); idle bench with mismatch and carriers stopped.
+     - combiner bench (``dc_a_to_b_ua``); ``idle_power`` and ``idle_power_corners``, the supply
+       power with the carriers stopped, over eight mismatch samples and at every corner.
