@@ -33,9 +33,10 @@ tran 2p $&theta0_end
 
 * codes before the pulse and at the end
 meas tran done_again when v(done)=$&supply/2 rise=2
-let bits = floor((v(t4) * 16 + v(t3) * 8 + v(t2) * 4 + v(t1) * 2 + v(t0)) / supply + 0.5)
+let bits = 16 * (v(t4) gt supply / 2) + 8 * (v(t3) gt supply / 2) + 4 * (v(t2) gt supply / 2) + 2 * (v(t1) gt supply / 2) + (v(t0) gt supply / 2)
+let code_at = theta0_end - 10e-12
 meas tran first_code find bits at=$&pulse_start
-meas tran final_code find bits at=$&theta0_end
+meas tran final_code find bits at=$&code_at
 let code_change = abs(final_code - first_code)
 print code_change
 let theta90_end = done_again + 3 * clock_period - 1e-9

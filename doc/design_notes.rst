@@ -91,6 +91,14 @@ Offsets larger than planned
    the output switches (about 0.6 pF a branch) with the compensation legs makes both larger.
    The centring cap grew to about 82 fF and the detector bias to match, tuned at typical only.
 
+Kickback turned into hysteresis
+   With 4 kΩ from each latch input to the common mode, the search at typical ended at codes 28
+   and 3 for -8 ps and +8 ps of skew, 25 codes for 16 ps, and other bias sizes gave 31 and 1.
+   Kickback charges the AC-coupled inputs by an amount that depends on the decision, and the
+   resistance held that charge from one carrier cycle to the next, so the detector favoured its
+   last decision. With about 800 Ω the codes became 15 and 0, which follows the skew. The bias
+   then sits about 8 ps short of the null, and is open.
+
 Benches
 -------
 
@@ -98,6 +106,11 @@ Deck simulated twice
    A deck with both .meas cards and a .control section is run twice by ngspice in batch mode, and
    the second run fails because an Icarus co-simulation can't be restarted. The power and system
    benches now make every measure inside their control sections.
+
+Trim code read as -1
+   The system bench first formed the code from the sum of the five trim node voltages at the last
+   time point, and printed -1 at fast_cold. It now finds each bit at the end of the run and
+   compares it with half the supply.
 
 Row parameter hidden in an include
    signoff requires the deck itself to use each row parameter, and the carrier source that uses
