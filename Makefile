@@ -25,8 +25,8 @@ test: pytest signoff
 
 # The whole stage at one corner: power at theta = 90 and 30, then the system bench.
 typical: rtl
-	$(SIGNOFF) sim $(CONFIG) power --corner $(CORNER) --at theta=90,30
-	$(SIGNOFF) sim $(CONFIG) system --corner $(CORNER) --at skew=-8p,8p
+	$(SIGNOFF) sim $(CONFIG) power --corner $(CORNER) --samples 0 --at theta=90,30
+	$(SIGNOFF) sim $(CONFIG) system --corner $(CORNER) --samples 0 --at skew=-8p,8p
 
 blocks:
 	for bench in $(BLOCK_BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
