@@ -12,7 +12,7 @@ vsb sb 0 pulse(0 {vdd} {start+skew*1p} {edge} {edge} {period/2-edge} {period})
 rsa sa a 3
 rsb sb b 3
 
-* combiner input, an estimate until the combiner is built
+* combiner input, estimated as 1 pF
 cla a 0 1p
 clb b 0 1p
 
