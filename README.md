@@ -57,7 +57,7 @@ fixed-seed samples at typical. The skew is the delay injected into carrier B.
 | function, the same at every corner | 4.5 to 7.5 dB | 6.26 / 6.26 | 2.96 / 4.49 | 2.62 / 4.19 | 6.98 / 6.36 | missed |
 | limiter_stability, loop phase margin | ≥ 45° | 73.0 | 77.5 | 88.3 | 69.8 | met |
 | limiter_startup | ≤ 20 ns | 0.96 | 1.26 | 2.35 | 0.86 | met |
-| recal_code, code change after a reset pulse at θ = 30 | ≤ 1 | 1 | | | | met |
+| recal_code, code change after a reset pulse at θ = 30 | ≤ 1 | 0 | | | | met |
 | idle_power, carriers stopped | ≤ 3 mW | 0.51 (samples 0.40 to 0.65) | 0.21 | 0.04 | 1.40 | met |
 
 The model, logic bench, reset test and flow rows are not built yet. Stretch rows (null 36 dB,
@@ -67,8 +67,9 @@ short of the θ = 0 null, so the +8 ps case sits on the bottom of the range. At 
 search ends at code 0 for both skews. The open items, with their reasons, are in `signoff/pending`,
 and the design failures behind them in doc/design_notes.rst.
 
-The whole sign-off run took 29 minutes on 8 cores (165 CPU-minutes); the system bench is most of
-it, at about 5 minutes for each of its 24 runs.
+The whole sign-off run, in `.ci/run` on a clean clone, took 25 minutes on 8 cores and 140
+CPU-minutes, so about 75 minutes are expected on 2 cores (estimated from the CPU time, not run).
+The system bench is most of it, at about 5 minutes for each of its 24 runs.
 
 ### Block benches
 
