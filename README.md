@@ -109,7 +109,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 that failed is listed in `signoff/pending`.
 
 Run the stage at the typical corner and print its figures (power bench at θ = 90 and 30, system
-bench with -8 ps and +8 ps of skew). It takes about 8 minutes, and goes on past a missed row, since
+bench with -8 ps and +8 ps of skew). It takes about 12 minutes, and goes on past a missed row, since
 `signoff sim` judges each row of a bench at whatever point it runs (the θ = 30 run prints
 pout_peak as missed, for example):
 
