@@ -34,14 +34,9 @@ tran 2p $&theta0_end
 meas tran done_at when v(done)=$&supply/2 rise=1
 let cal_cycles = (done_at - release) / clock_period
 print cal_cycles
+let bits = 16 * (v(t4) gt supply / 2) + 8 * (v(t3) gt supply / 2) + 4 * (v(t2) gt supply / 2) + 2 * (v(t1) gt supply / 2) + (v(t0) gt supply / 2)
 let code_at = theta0_end - 10e-12
-meas tran bit4 find v(t4) at=$&code_at
-meas tran bit3 find v(t3) at=$&code_at
-meas tran bit2 find v(t2) at=$&code_at
-meas tran bit1 find v(t1) at=$&code_at
-meas tran bit0 find v(t0) at=$&code_at
-let trim_code = 16 * (bit4 gt supply / 2) + 8 * (bit3 gt supply / 2) + 4 * (bit2 gt supply / 2) + 2 * (bit1 gt supply / 2) + (bit0 gt supply / 2)
-print trim_code
+meas tran trim_code find bits at=$&code_at
 let settle_margin_ns = (theta90_end - 1e-9 - 10 / carrier - done_at) * 1e9
 print settle_margin_ns
 
