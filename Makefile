@@ -2,10 +2,11 @@
 
 SIGNOFF ?= signoff
 CONFIG := signoff/eldrix.toml
+CONFIGS := signoff/eldrix.toml signoff/core.toml
 BLOCK_BENCHES := limiter trim_delay output_stage phase_detector combiner
 CORNER ?= typical
 
-.PHONY: all rtl test pytest signoff typical blocks clean
+.PHONY: all rtl test pytest signoff $(CONFIGS) typical blocks clean
 
 all: rtl
 
@@ -18,10 +19,15 @@ build/rtl/eldrix_cal.vvp: rtl/eldrix_cal.sv
 pytest:
 	python3 -m pytest -q tests
 
+# Both configurations side by side, each printing its own report when it ends
 signoff: rtl
-	$(SIGNOFF) run $(CONFIG)
+	$(MAKE) -j2 --output-sync=target $(CONFIGS)
 
-test: pytest signoff
+$(CONFIGS):
+	$(SIGNOFF) run $@
+
+test: pytest
+	$(MAKE) signoff
 
 # The whole stage at one corner: power at theta = 90 and 30, then the system bench.
 # signoff sim exits non-zero on a missed row, and every figure should still print.
