@@ -2,7 +2,7 @@
 .include ../cells/core.spice
 .include ../cells/eldrix.spice
 
-.param freq=2.45e9 clock_period=6.5306e-9 edge=37.5e-12
+.param freq=2.45e9 clock_period={1 / 153e6} edge=37.5e-12
 .param release=5e-9
 
 vdd vdd 0 {vdd}

@@ -24,7 +24,7 @@ in_b ─/\/\─► limiter ─► trim_delay ◄─ trim ─► output_stage ─
 | Port | Direction | Description |
 |---|---|---|
 | in_a, in_b | input | rail-to-rail carriers from a 50 Ω source with 30 ps edges; A leads B by 180 - 2θ degrees |
-| clk | input | control clock, 153.125 MHz, asynchronous to the carriers |
+| clk | input | control clock, 153 MHz, asynchronous to the carriers |
 | rst_n | input | reset, asserted low asynchronously, released through a two-flop synchroniser |
 | rf | output | RF power into 50 Ω, through the combiner |
 | done | output | high once calibration has finished |
