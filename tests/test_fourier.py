@@ -182,3 +182,66 @@ def test_recal_figures_need_no_backoff_window(tmp_path):
                                        {"freq": FREQ, "theta90_end": 13.5 * PERIOD, "theta0_end": time[-1]})
     assert set(figures) == {"p90_dbm", "p0_dbm", "null_db"}
     assert figures["null_db"] == pytest.approx(40.0, abs=0.05)
+
+
+# null and alignment codes
+
+def null_runs(null_code, align_code, codes=(4, 16, 28), floor=0.0):
+    """Runs whose output at theta = 0 is 10 mV a code from null_code, plus a floor in quadrature,
+    and whose out_b lags out_a by 1 ps a code before align_code."""
+    time = np.arange(0, 40 * PERIOD, 1e-12)
+    split = 20 * PERIOD
+    runs = []
+    for code in codes:
+        late = (code - align_code) * 1e-12
+        rf_zero = cosine(0.01 * (code - null_code), 25.0)(time) + cosine(floor, 115.0)(time)
+        rf = np.where(time < split, cosine(1.0, 0.0)(time), rf_zero)
+        runs.append((code, {"time": time, "v(rf)": rf, "v(out_a)": cosine(0.7, 10.0)(time),
+                            "v(out_b)": cosine(0.7, 10.0)(time + late)}))
+    return runs, {"freq": FREQ, "theta90_end": split - PERIOD, "theta0_end": time[-1]}
+
+
+def test_null_and_alignment_codes_of_a_known_stage():
+    runs, schedule = null_runs(17.3, 9.6)
+    figures = fourier.null_figures(runs, schedule)
+    assert figures["null_code"] == pytest.approx(17.3, abs=0.02)
+    assert figures["align_code"] == pytest.approx(9.6, abs=0.02)
+    assert figures["step_codes"] == pytest.approx(7.7, abs=0.03)
+
+
+def test_null_code_does_not_depend_on_the_order_of_runs():
+    runs, schedule = null_runs(12.0, 20.5)
+    figures = fourier.null_figures(runs[::-1], schedule)
+    assert figures["null_code"] == pytest.approx(12.0, abs=0.02)
+    assert figures["align_code"] == pytest.approx(20.5, abs=0.02)
+    assert figures["step_codes"] == pytest.approx(-8.5, abs=0.03)
+
+
+def test_null_floor_from_a_quadrature_residue():
+    runs, schedule = null_runs(15.0, 15.0, floor=0.001)
+    assert fourier.null_figures(runs, schedule)["null_floor_db"] == pytest.approx(60.0, abs=0.1)
+
+
+def test_null_outside_the_search_fails():
+    runs, schedule = null_runs(80.0, 15.0)
+    with pytest.raises(MeasurementError, match="no minimum"):
+        fourier.null_figures(runs, schedule)
+
+
+def test_null_runs_with_a_repeated_code_fail():
+    runs, schedule = null_runs(15.0, 15.0, codes=(4, 16, 16))
+    with pytest.raises(MeasurementError, match="three different codes"):
+        fourier.null_figures(runs, schedule)
+
+
+def test_null_command_fails_on_a_missing_run(tmp_path, capsys):
+    runs, schedule = null_runs(15.0, 15.0)
+    for index, (code, waves) in enumerate(runs[:2]):
+        names = list(waves)
+        rows = np.column_stack([waves[name] for name in names])[::4]
+        (tmp_path / f"waves{index}.dat").write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{v:.10e}" for v in row) for row in rows))
+    lines = [f"freq {FREQ}", f"theta90_end {schedule['theta90_end']}", f"theta0_end {schedule['theta0_end']}"]
+    lines += [f"code{index} {code}" for index, (code, waves) in enumerate(runs)]
+    (tmp_path / "windows.txt").write_text("\n".join(lines) + "\n")
+    assert fourier.main(["null", str(tmp_path)]) == 1
+    assert "waves2.dat: no such" in capsys.readouterr().err

@@ -143,6 +143,59 @@ def window_figures(waves, schedule, thetas):
     return found
 
 
+def _quadratic_through(codes, values):
+    """Coefficients (constant first) of the quadratic through three (code, value) points, complex values allowed."""
+    if len(set(codes)) != 3:
+        raise MeasurementError(f"a fit needs three different codes, not {codes}")
+    matrix = np.vander(np.asarray(codes, dtype=float), 3, increasing=True)
+    return np.linalg.solve(matrix, np.asarray(values))
+
+
+def null_figures(runs, schedule):
+    """Null and alignment codes from runs at fixed trim codes, each a (code, waves) pair.
+
+    The output at theta = 0 and the phase of out_b against out_a at theta = 90 are each taken
+    as quadratic in the code. The null code minimises the first; the alignment code zeroes the second."""
+    freq = _setting(schedule, "freq")
+    codes, nulls, phases, peaks = [], [], [], []
+    for code, waves in runs:
+        time = waves["time"]
+        codes.append(code)
+        nulls.append(fundamental(time, _column(waves, "v(rf)"), freq, _setting(schedule, "theta0_end")))
+        end = _setting(schedule, "theta90_end")
+        a = fundamental(time, _column(waves, "v(out_a)"), freq, end)
+        b = fundamental(time, _column(waves, "v(out_b)"), freq, end)
+        phases.append(math.degrees(np.angle(b / a)))
+        peaks.append(abs(fundamental(time, _column(waves, "v(rf)"), freq, end)))
+    order = np.argsort(codes)
+    codes = [codes[i] for i in order]
+    null_fit = _quadratic_through(codes, [nulls[i] for i in order])
+    phase_fit = _quadratic_through(codes, [phases[i] for i in order])
+
+    grid = np.linspace(codes[0] - 32, codes[-1] + 32, 12801)
+    residue = np.abs(np.polynomial.polynomial.polyval(grid, null_fit))
+    null_code = grid[np.argmin(residue)]
+    if null_code in (grid[0], grid[-1]):
+        raise MeasurementError("the output at theta = 0 has no minimum within 32 codes of the runs")
+    roots = [root.real for root in np.roots(phase_fit[::-1]) if abs(root.imag) < 1e-9]
+    if not roots:
+        raise MeasurementError("the phase of out_b against out_a never crosses zero")
+    align_code = min(roots, key=lambda root: abs(root - codes[1]))
+    peak = float(np.mean(peaks))
+    return {"null_code": null_code, "align_code": align_code, "step_codes": null_code - align_code,
+            "null_floor_db": 20 * math.log10(peak / max(residue.min(), 1e-12 * peak))}
+
+
+def read_null_runs(folder, schedule):
+    """The (code, waves) pairs named code0, code1, ... in the schedule, from waves0.dat, waves1.dat, ..."""
+    runs = []
+    while f"code{len(runs)}" in schedule:
+        runs.append((schedule[f"code{len(runs)}"], read_waves(folder / f"waves{len(runs)}.dat")))
+    if len(runs) != 3:
+        raise MeasurementError(f"the null bench needs three runs, and the schedule names {len(runs)}")
+    return runs
+
+
 BENCHES = {
     "power": power_figures,
     "system": lambda waves, schedule: window_figures(waves, schedule, (90, 30, 0)),
@@ -152,12 +205,15 @@ BENCHES = {
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=tuple(BENCHES))
+    parser.add_argument("bench", choices=(*BENCHES, "null"))
     parser.add_argument("folder", type=Path, help="the run folder holding waves.dat and windows.txt")
     args = parser.parse_args(argv)
     try:
-        waves, schedule = read_waves(args.folder / "waves.dat"), read_schedule(args.folder / "windows.txt")
-        figures = BENCHES[args.bench](waves, schedule)
+        schedule = read_schedule(args.folder / "windows.txt")
+        if args.bench == "null":
+            figures = null_figures(read_null_runs(args.folder, schedule), schedule)
+        else:
+            figures = BENCHES[args.bench](read_waves(args.folder / "waves.dat"), schedule)
     except MeasurementError as error:
         print(f"fourier: {error}", file=sys.stderr)
         return 1
