@@ -45,11 +45,19 @@ Delay measured across cycles
    bench now times each output edge from the input edge just before it.
 
 Delay step falls with code
-   The trim step falls from about 1.2 ps to 0.84 ps across the codes at typical, and from 1.36 to
-   0.65 ps at slow_hot, so the window is lopsided (-17.2 to +13.7 ps at typical). Incomplete
-   settling of the bank in half a period explains part of it, and the driver transistor's share of
-   the resistance the rest. The LSB therefore spreads 0.71 to 1.29 times over corners instead of the
-   planned 0.8 to 1.2. This is open.
+   The first trim cell put the whole bank on one node behind one square of rppd and an 8/16 µm
+   driver. Its step fell from 1.17 to 0.85 ps across the codes at typical and from 1.7 to 0.9 ps
+   at slow_hot, so the window around 10000 was lopsided (-17.2 to +13.7 ps at typical). Two
+   causes were found with trial cells at fixed codes. The bank settled only to about 3 tau in a
+   half carrier period at the slow corners, and the driver transistor carried about half of the
+   stage's resistance, so its slow turn-on weighed more at small codes. Adding a fixed bank
+   capacitor or a stronger pre-driver did not change the ratio of the last step to the first
+   (0.73). The bank is now split over two equal stages (each bit's units divided between them),
+   with 16/32 µm drivers and 1.1 µm of rppd a stage. The trim_delay bench (schematic) now gives
+   an LSB of 1.135 ps at typical, 1.31 and 1.38 ps at slow_hot and slow_cold and 0.83 ps at
+   fast_cold, a worst DNL of 0.22 LSB, and a window of -18.8 to +16.4 ps around 10000 at
+   typical. The cost is power: 1.02 mW a cell at typical and 1.31 mW at fast_cold, against
+   0.44 and 0.6 mW before.
 
 Phase detector
 --------------
