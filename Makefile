@@ -6,7 +6,7 @@ CONFIGS := signoff/eldrix.toml signoff/core.toml
 BLOCK_BENCHES := limiter trim_delay output_stage phase_detector combiner
 CORNER ?= typical
 
-.PHONY: all rtl test pytest signoff $(CONFIGS) typical blocks clean
+.PHONY: all rtl test pytest signoff $(CONFIGS) typical blocks skews crossed clean
 
 all: rtl
 
@@ -38,6 +38,16 @@ typical: rtl
 
 blocks:
 	for bench in $(BLOCK_BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
+
+# The search at typical away from the range ends: skews of -4, 0 and +4 ps, printing the final codes
+skews: rtl
+	-$(SIGNOFF) sim $(CONFIG) system --corner typical --samples 0 --at skew=-4p,0,4p
+
+# Each block's short bench at the crossed corners of sweeps/crossed.toml
+CROSSED := fast_hot_low,slow_fast_passives,fast_slow_passives,slow_cold
+crossed: rtl
+	status=0; for bench in $(BLOCK_BENCHES) null; do \
+	    $(SIGNOFF) sim sweeps/crossed.toml $$bench --corner $(CROSSED) -j 4 || status=1; done; exit $$status
 
 clean:
 	rm -rf build
