@@ -53,9 +53,9 @@ the bench or row that covers the finding in the project today.
      - The offset between aligning at theta = 90 and nulling at theta = 0 grows as (Ron/R)², to
        5 ps at slow_hot, and a bang-bang search stops up to one LSB short.
      - serious
-     - Detector bias of about 2 ps plus half an LSB towards a later B, made with MOS-driven
-       capacitance.
-     - ``null`` rows; phase_detector bench prints its balance point in ps.
+     - The detector's balance is set at the null code plus half an LSB, with an affine bias that
+       follows the switch resistance (see 28 to 35 for the detector as built).
+     - ``null`` rows; the stage-level detector bench prints the balance against the null code.
    * - 6
      - A MOS-driven trim cell loses 37% of its window at fast_cold, so -10 to +9.5 ps cannot hold
        ±8 ps plus mismatch.
@@ -66,9 +66,9 @@ the bench or row that covers the finding in the project today.
      - At slow_cold the filtered detector inputs have decayed to about 0.6 V when the latch
        integrates, with Vtn near 0.6 V, so the decision may miss half a carrier period.
      - serious
-     - Filtered inputs AC-coupled to a common mode near 0.8 V, and the clock timed to sample near
-       the filtered crossing.
-     - phase_detector bench at slow_cold with a 1 ps input (decision time).
+     - Replaced by the squarer and ramp detector (28 to 35), whose latch is armed before the ramps
+       reach the input pair's turn-on, so no common mode has to be held.
+     - phase_detector bench at slow_cold (slope and instant of the decision).
    * - 8
      - The detector offset of 1 ps (1σ) is 3 ps at 3σ, not the 1.8 ps in the null budget, which
        then totals 4.9 ps against 4.1 ps.
@@ -105,3 +105,223 @@ the bench or row that covers the finding in the project today.
        absorbed in the second inductor.
      - combiner bench (``dc_a_to_b_ua``); ``idle_power`` and ``idle_power_corners``, the supply
        power with the carriers stopped, over eight mismatch samples and at every corner.
+
+Review of the first cut
+-----------------------
+
+The first cut was read as netlists and waveforms and measured at fixed trim codes without the
+logic (whole stage, schematic, figures over the last ten carrier cycles).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - The detector's balance is set by latch offset and kickback, not by phase. At typical the
+       slope at the decision is 1.2 to 1.5 mV/ps against 14 to 33 mV of offset and kickback, and
+       the detector balances at code 8.5 with the null at 17.0, so the null after calibration is
+       24 dB.
+     - fatal
+     - New detector (28 to 35), held to a slope of at least 5 mV/ps at the decision, a decision
+       within 45 degrees of the compared edges, kickback kept off its memory and a common mode
+       settled within a control cycle.
+     - ``null`` rows; stage-level detector bench at every corner.
+   * - 14
+     - At the slow corners the latch fires 51 to 110 degrees after the filtered crossings, where the
+       slope is 0.2 to 0.7 mV/ps. early never rises, the search ends at code 0, the null is 9 to
+       13 dB and the function row reads 2.6 to 3.0 dB.
+     - fatal
+     - A decision that is a race of two ramps through the pair's turn-on, whatever the corner.
+     - ``null`` and ``function`` at slow_hot and slow_cold.
+   * - 15
+     - Kickback charges the AC-coupled latch inputs and stays, giving 8 to 11 codes of hysteresis,
+       and the common mode settles with a 24 ns time constant.
+     - serious
+     - Latch inputs driven through a resistor and reset every carrier cycle.
+     - Stage-level detector bench (code stepped up and down).
+   * - 16
+     - The output stage is soft at the slow corners: node fundamentals of 0.43 and 0.41 V at
+       slow_hot against 0.69 V for an ideal square, and 9.75 dBm at theta = 90 with the branches
+       aligned.
+     - fatal
+     - Wider switches and a drive chain with fast gate edges at slow_hot.
+     - ``pout_peak`` at slow_hot; output_stage bench (node fundamental beside its ceiling).
+   * - 17
+     - Each branch's timing depends on its load. The step from alignment at theta = 90 to the
+       null at theta = 0 is 6.2 ps at typical and 24 ps at slow_hot, and the null code (46.5)
+       lies outside the window at slow_hot.
+     - fatal
+     - A stiff stage with a short, corner-stable non-overlap, and the window centred on the null
+       code at every corner.
+     - null bench (null and alignment codes at every corner); system bench codes.
+   * - 18
+     - Crowbar current in the split last drivers takes 11.5 mW at typical and theta = 30, 1.9
+       times the CV²f of the switch gates, so the efficiency at theta = 30 is 14.3% at typical
+       and 11.8% at fast_cold.
+     - serious
+     - Drive power at most 5 mW a branch at typical and 6.5 mW at fast_cold.
+     - ``eff_backoff``; output_stage bench (drive power).
+   * - 19
+     - The compensation ignores the 675 fF on each output node and the loss in the sections: the
+       nodes see +40.6 and -19.1 mS instead of ±30 mS.
+     - serious
+     - Legs tuned for a net ±B_C with the core attached.
+     - combiner bench (net susceptance at each node); ``eff_backoff``, ``function``.
+   * - 20
+     - The benches clock the logic at exactly the carrier over 16, so the detector is read at one
+       carrier phase only.
+     - serious
+     - 153 MHz in every bench.
+     - power, system and recal benches.
+   * - 21
+     - With +8 ps at typical the search ends at code 0, so the claim that it follows the skew rests
+       on one unclipped point.
+     - minor
+     - The system bench at -4, 0 and +4 ps as a recorded make target.
+     - ``make skews`` (README).
+   * - 22
+     - The documents had drifted from the files (block benches said to gate nothing, a detector
+       bias that the netlist lacked, ports that no netlist has, figures without a run).
+     - minor
+     - Documents brought in line with the files.
+     - Reading.
+
+Review of the revised plan
+--------------------------
+
+One reader checked the revised plan's targets against each other, the measured first cut and the
+physics, by hand calculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - The output stage targets could not all hold. Today's switches allow at most 0.73 to 0.77 of
+       2·VDD/π at slow_hot even with ideal edges, 1.2 times the switches needs 4.8 mW of gate
+       drive, and switches 0.7 times as wide leave 10.3 to 10.9 dBm at slow_hot.
+     - serious
+     - Switches about 1.1 times the first cut's, drive at most 5 mW a branch at typical and
+       6.5 mW at fast_cold, and the 20% stretch at theta = 30 left to a segmented stage.
+     - ``pout_peak`` at slow_hot; ``eff_backoff`` at fast_cold; output_stage bench.
+   * - 24
+     - Balance within 1 LSB, the search's own stop of up to 1 LSB and 0.9 LSB of hysteresis add
+       2.45 ps at typical, and with 1.8 ps of offset the null is 29.1 dB.
+     - serious
+     - The search's end judged (within half an LSB plus 1 ps of the null code), the balance set at
+       the null code plus half an LSB, hysteresis at most a quarter LSB and offset at most 0.6 ps.
+     - ``null_mismatch``; ``detector_offset``; stage-level detector bench.
+   * - 25
+     - 30 minutes on 8 cores at the first cut's 70% use holds about 170 CPU-minutes; three more
+       system runs and extraction would pass it.
+     - serious
+     - Extra skews as a make target, one extracted system run timed first, trimmed settle margins
+       and the two configurations run side by side.
+     - CI time recorded in the README.
+   * - 26
+     - A combiner loss of at most 1 dB at theta = 90 is out of reach at Q = 15 and Z0 = 38 Ω.
+     - minor
+     - Budget 1.35 dB.
+     - combiner bench (loss).
+   * - 27
+     - Five bits of 1.0 ps reach -16 to +15 ps, not ±16 ps, and the first cell measured -17.2 to
+       +13.7 ps.
+     - minor
+     - LSB of at least 1.07 ps at typical with an even step, from a bank split over two stages.
+     - trim_delay bench (LSB, window and DNL at every corner).
+
+Review of the changed detector scheme
+-------------------------------------
+
+Before it was built, the squarer and ramp detector was read by one reviewer who had only the
+specification and the changed plan, and who worked each case by hand at the worst corner. The
+scheme as proposed filtered each output node with one pole, squared it with a self-biased
+inverter, started an RC ramp from each squared edge and compared the two ramps in a StrongARM
+clocked from A's squared edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - The bias that should track the switch resistance was an NMOS in series with one filter
+       resistor. It passes only vdd - Vt, so at slow_cold the biased filter swings 0.04 to 0.49 V
+       against 0.07 to 1.01 V, and the bias reads -23 ps instead of +2.6 ps.
+     - fatal
+     - The MOS sits in the ground return of one filter capacitor, where its drain moves only a
+       few tens of millivolts.
+     - Stage-level detector bench (balance against the null code at every corner).
+   * - 29
+     - The latch was clocked 60 ps after A's edge at typical and about 90 ps at the slow corners,
+       when the ramps are near 0.84 V and rise at 3.8 to 4.1 mV/ps, 82 degrees after their start.
+       The pair does not conduct before about 63 ps at slow_cold anyway.
+     - serious
+     - Both ramps start through a matched delay, so the latch is armed before they reach the
+       pair's turn-on and the decision is a race through it, at (vdd - Von)/tau. The decision
+       instant is counted from the ramp start.
+     - phase_detector bench and stage-level detector bench (slope and instant at every corner).
+   * - 30
+     - The offset budget recomputes to about 1.06 ps (1σ) against 0.6 ps: the filtered slope is
+       6.4 mV/ps, the first squarer cancels only about half its trip offset under large-signal
+       drive, and small ramp capacitors and filter parts add 0.55 and 0.3 ps.
+     - serious
+     - Devices sized for matching (first squarer at least 2 µm² a device, ramp cap at least
+       45 µm²), paid for in power while calibrating.
+     - ``detector_offset`` (8 samples, sigma).
+   * - 31
+     - The step from alignment to null grows about as the square of the switch resistance
+       (1.61 ps at 2.9 Ω, 4.56 ps at 5.2 Ω) while a MOS bias grows linearly, leaving up to 2.4 ps
+       at slow_hot.
+     - serious
+     - An affine bias: a part that follows the switch resistance less a fixed passive part.
+     - Stage-level detector bench; ``null`` at slow_hot.
+   * - 32
+     - The detector would draw about 1.5 to 2 mW against the 0.8 mW budget, and the efficiency
+       rows are measured after calibration.
+     - minor
+     - The detector is switched off while done is high.
+     - phase_detector bench (power while calibrating and once done); ``eff_backoff``.
+   * - 33
+     - A half-LSB cap on one ramp shifts the balance by its share of the time to the decision,
+       which follows MOS delay and the pair's threshold, not the trim's RC: 0.84 to 0.96 LSB at
+       slow_cold.
+     - serious
+     - The half LSB is a time shift built like a trim unit, ahead of the ramp.
+     - Stage-level detector bench (balance against the null code at every corner).
+   * - 34
+     - The squarers are self-biased feedback inverters, and the specification asks for the
+       stability and start-up of each such block.
+     - minor
+     - Rows of our own for the squarers' loop phase margin and start-up.
+     - ``squarer_stability``, ``squarer_startup``.
+   * - 35
+     - Small inverters fed by a 0.3 V sine gave less than unity gain at 2.45 GHz in the first
+       cut, and at slow_cold Vtn + \|Vtp\| exceeds vdd, so the squarer works only as a
+       large-signal switch there.
+     - minor
+     - The squarer is measured at slow_cold (edge delay and trip offset over mismatch) before its
+       offset terms are taken.
+     - phase_detector bench at slow_cold.
+
+Found sound by the same reading: the sign of the ramp difference for every skew the calibration
+meets, the ramp reset residue (equal in both paths), metastability (204 ps to resolve against
+115 ps needed at slow_cold for 1 ps), the logic's rule with the balance at the null plus half an
+LSB (it rounds to the nearest code), the squarers' settling within a control cycle, the filter's
+load on the output nodes (about 0.07 mW at 3 kΩ), and the harmonic residue after one pole (under
+1 degree between the branches for a stiff stage). The reviewer estimated the detector's noise at
+about 0.15 ps rms a decision from a hand calculation, not from a .noise run.
