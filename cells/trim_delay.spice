@@ -25,71 +25,71 @@ xr2 ctr2 bank2 vss rppd w=1u l=1.1u
 xno out bank2 vss vss sg13_lv_nmos w=3u l=0.13u ng=2
 xpo out bank2 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
 
-* Binary bank, 31 units at the minimum MIM size. Every unit is its own instance with its own
+* Binary bank, 31 units at the minimum MIM area (1.30 um2). Every unit is its own instance with its own
 * switch, so each draws its own mismatch.
 * bank of stage 1
-xc1_0_0 bank1 s1_0_0 cap_cmim w=1.14u l=1.14u
+xc1_0_0 bank1 s1_0_0 cap_cmim w=1.15u l=1.15u
 xs1_0_0 s1_0_0 t0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xc1_1_0 bank1 s1_1_0 cap_cmim w=1.14u l=1.14u
+xc1_1_0 bank1 s1_1_0 cap_cmim w=1.15u l=1.15u
 xs1_1_0 s1_1_0 t1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xc1_2_0 bank1 s1_2_0 cap_cmim w=1.14u l=1.14u
+xc1_2_0 bank1 s1_2_0 cap_cmim w=1.15u l=1.15u
 xs1_2_0 s1_2_0 t2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xc1_2_1 bank1 s1_2_1 cap_cmim w=1.14u l=1.14u
+xc1_2_1 bank1 s1_2_1 cap_cmim w=1.15u l=1.15u
 xs1_2_1 s1_2_1 t2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xc1_3_0 bank1 s1_3_0 cap_cmim w=1.14u l=1.14u
+xc1_3_0 bank1 s1_3_0 cap_cmim w=1.15u l=1.15u
 xs1_3_0 s1_3_0 t3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xc1_3_1 bank1 s1_3_1 cap_cmim w=1.14u l=1.14u
+xc1_3_1 bank1 s1_3_1 cap_cmim w=1.15u l=1.15u
 xs1_3_1 s1_3_1 t3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xc1_3_2 bank1 s1_3_2 cap_cmim w=1.14u l=1.14u
+xc1_3_2 bank1 s1_3_2 cap_cmim w=1.15u l=1.15u
 xs1_3_2 s1_3_2 t3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xc1_3_3 bank1 s1_3_3 cap_cmim w=1.14u l=1.14u
+xc1_3_3 bank1 s1_3_3 cap_cmim w=1.15u l=1.15u
 xs1_3_3 s1_3_3 t3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xc1_4_0 bank1 s1_4_0 cap_cmim w=1.14u l=1.14u
+xc1_4_0 bank1 s1_4_0 cap_cmim w=1.15u l=1.15u
 xs1_4_0 s1_4_0 t4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xc1_4_1 bank1 s1_4_1 cap_cmim w=1.14u l=1.14u
+xc1_4_1 bank1 s1_4_1 cap_cmim w=1.15u l=1.15u
 xs1_4_1 s1_4_1 t4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xc1_4_2 bank1 s1_4_2 cap_cmim w=1.14u l=1.14u
+xc1_4_2 bank1 s1_4_2 cap_cmim w=1.15u l=1.15u
 xs1_4_2 s1_4_2 t4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xc1_4_3 bank1 s1_4_3 cap_cmim w=1.14u l=1.14u
+xc1_4_3 bank1 s1_4_3 cap_cmim w=1.15u l=1.15u
 xs1_4_3 s1_4_3 t4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xc1_4_4 bank1 s1_4_4 cap_cmim w=1.14u l=1.14u
+xc1_4_4 bank1 s1_4_4 cap_cmim w=1.15u l=1.15u
 xs1_4_4 s1_4_4 t4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xc1_4_5 bank1 s1_4_5 cap_cmim w=1.14u l=1.14u
+xc1_4_5 bank1 s1_4_5 cap_cmim w=1.15u l=1.15u
 xs1_4_5 s1_4_5 t4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xc1_4_6 bank1 s1_4_6 cap_cmim w=1.14u l=1.14u
+xc1_4_6 bank1 s1_4_6 cap_cmim w=1.15u l=1.15u
 xs1_4_6 s1_4_6 t4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xc1_4_7 bank1 s1_4_7 cap_cmim w=1.14u l=1.14u
+xc1_4_7 bank1 s1_4_7 cap_cmim w=1.15u l=1.15u
 xs1_4_7 s1_4_7 t4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 * bank of stage 2
-xc2_1_0 bank2 s2_1_0 cap_cmim w=1.14u l=1.14u
+xc2_1_0 bank2 s2_1_0 cap_cmim w=1.15u l=1.15u
 xs2_1_0 s2_1_0 t1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xc2_2_0 bank2 s2_2_0 cap_cmim w=1.14u l=1.14u
+xc2_2_0 bank2 s2_2_0 cap_cmim w=1.15u l=1.15u
 xs2_2_0 s2_2_0 t2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xc2_2_1 bank2 s2_2_1 cap_cmim w=1.14u l=1.14u
+xc2_2_1 bank2 s2_2_1 cap_cmim w=1.15u l=1.15u
 xs2_2_1 s2_2_1 t2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xc2_3_0 bank2 s2_3_0 cap_cmim w=1.14u l=1.14u
+xc2_3_0 bank2 s2_3_0 cap_cmim w=1.15u l=1.15u
 xs2_3_0 s2_3_0 t3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xc2_3_1 bank2 s2_3_1 cap_cmim w=1.14u l=1.14u
+xc2_3_1 bank2 s2_3_1 cap_cmim w=1.15u l=1.15u
 xs2_3_1 s2_3_1 t3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xc2_3_2 bank2 s2_3_2 cap_cmim w=1.14u l=1.14u
+xc2_3_2 bank2 s2_3_2 cap_cmim w=1.15u l=1.15u
 xs2_3_2 s2_3_2 t3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xc2_3_3 bank2 s2_3_3 cap_cmim w=1.14u l=1.14u
+xc2_3_3 bank2 s2_3_3 cap_cmim w=1.15u l=1.15u
 xs2_3_3 s2_3_3 t3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xc2_4_0 bank2 s2_4_0 cap_cmim w=1.14u l=1.14u
+xc2_4_0 bank2 s2_4_0 cap_cmim w=1.15u l=1.15u
 xs2_4_0 s2_4_0 t4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xc2_4_1 bank2 s2_4_1 cap_cmim w=1.14u l=1.14u
+xc2_4_1 bank2 s2_4_1 cap_cmim w=1.15u l=1.15u
 xs2_4_1 s2_4_1 t4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xc2_4_2 bank2 s2_4_2 cap_cmim w=1.14u l=1.14u
+xc2_4_2 bank2 s2_4_2 cap_cmim w=1.15u l=1.15u
 xs2_4_2 s2_4_2 t4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xc2_4_3 bank2 s2_4_3 cap_cmim w=1.14u l=1.14u
+xc2_4_3 bank2 s2_4_3 cap_cmim w=1.15u l=1.15u
 xs2_4_3 s2_4_3 t4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xc2_4_4 bank2 s2_4_4 cap_cmim w=1.14u l=1.14u
+xc2_4_4 bank2 s2_4_4 cap_cmim w=1.15u l=1.15u
 xs2_4_4 s2_4_4 t4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xc2_4_5 bank2 s2_4_5 cap_cmim w=1.14u l=1.14u
+xc2_4_5 bank2 s2_4_5 cap_cmim w=1.15u l=1.15u
 xs2_4_5 s2_4_5 t4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xc2_4_6 bank2 s2_4_6 cap_cmim w=1.14u l=1.14u
+xc2_4_6 bank2 s2_4_6 cap_cmim w=1.15u l=1.15u
 xs2_4_6 s2_4_6 t4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xc2_4_7 bank2 s2_4_7 cap_cmim w=1.14u l=1.14u
+xc2_4_7 bank2 s2_4_7 cap_cmim w=1.15u l=1.15u
 xs2_4_7 s2_4_7 t4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * estimated wire loads
