@@ -1,6 +1,6 @@
 * eldrix recalibration after a one-clock reset pulse while running at theta = 30
 .param b_skew=-8p
-.param pulse_start=100n theta0_start=140n stop=202n
+.param pulse_start=75n theta0_start=120n stop=174n
 
 * B lags A by 120 degrees after the first calibration, by 180 after the second
 .func ramp(x) {max(0, min(1, x / 1n))}
