@@ -22,14 +22,18 @@ xdcb db rf cap_cmim w=72.98u l=72.98u
 * The 8 pF blocks keep every DC path from a and b open, so the branches can rest at opposite
 * rails. Each adds -j8.1 ohm, which the second inductor of its section absorbs (2.47 to 3.00 nH).
 
-* Compensation at a: +j0.030 S, series resonant near 3.5 GHz
-lca a sca 2.0n
-rca sca mca 2.0525
-xcca mca vss cap_cmim w=25.93u l=25.93u
+* Compensation at a, series resonant near 3.46 GHz, so capacitive at the carrier and
+* inductive at its harmonics. Both legs are tuned with about 820 fF on each node (output
+* stage, core wiring and detector input), so that neither node sees any susceptance at
+* theta = 30. That leaves about +25 and -25 mS at theta = 90, not 30 mS, because the
+* lossy sections transfer only 29 mS against the ideal 34.6.
+lca a sca 5.188n
+rca sca mca 5.3242
+xcca mca vss cap_cmim w=16.46u l=16.46u
 
-* Compensation at b: -j0.030 S through an 8 pF block
-lcb b scb 2.693n
-rcb scb mcb 2.7637
+* Compensation at b through an 8 pF block
+lcb b scb 2.2375n
+rcb scb mcb 2.2962
 xccb mcb vss cap_cmim w=72.98u l=72.98u
 
 .ends combiner
