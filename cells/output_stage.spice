@@ -1,34 +1,48 @@
-* Class-D output stage with a tapered, non-overlapped gate drive
+* Class-D output stage: gate drive and switches
 
 .subckt output_stage in out vdd vss
+xdrive in gate_n gate_p vdd vss output_drive
+xswitch gate_n gate_p out vdd vss output_switch
+.ends output_stage
 
-* First driver, small to keep the trim cell's load under 30 fF
-xn1 n1 in vss vss sg13_lv_nmos w=5u l=0.13u ng=2
-xp1 n1 in vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4
+* The drive is a subcircuit of its own so that a testbench can feed it from a separate
+* supply and read its power. It inverts, so the stage's output is the input inverted.
+.subckt output_drive in gate_n gate_p vdd vss
 
-* Second driver, taper about 4
-xn2 n2 n1 vss vss sg13_lv_nmos w=16u l=0.13u ng=4
-xp2 n2 n1 vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8
+* Input inverter, about 30 fF for the trim cell's re-squaring inverter. Its fanout is
+* kept near 2, because the trim cell's edges are slow at the slow corners.
+xn1 a in vss vss sg13_lv_nmos w=5.5u l=0.13u ng=2
+xp1 a in vdd vdd sg13_lv_pmos w=11u l=0.13u ng=4
+xn2 b a vss vss sg13_lv_nmos w=10u l=0.13u ng=4
+xp2 b a vdd vdd sg13_lv_pmos w=20u l=0.13u ng=8
 
-* Split last drivers for break-before-make. Each pulls its gate hard towards the off
-* state and only weakly towards the on state, so the conducting switch lets go first and
-* the load current can swing the drain during the gap. The weak sides
-* are sized so that both gates still come within 0.1 V of the rails in a half period at slow_hot.
-xn3p gate_p n2 vss vss sg13_lv_nmos w=45u l=0.13u ng=10
-xp3p gate_p n2 vdd vdd sg13_lv_pmos w=100u l=0.13u ng=20
-xn3n gate_n n2 vss vss sg13_lv_nmos w=27u l=0.13u ng=6
-xp3n gate_n n2 vdd vdd sg13_lv_pmos w=45u l=0.13u ng=10
+* Predrivers, one for each switch gate
+xn3n drive_n b vss vss sg13_lv_nmos w=14.4u l=0.13u ng=6
+xp3n drive_n b vdd vdd sg13_lv_pmos w=28.8u l=0.13u ng=12
+xn3p drive_p b vss vss sg13_lv_nmos w=28.8u l=0.13u ng=12
+xp3p drive_p b vdd vdd sg13_lv_pmos w=57.6u l=0.13u ng=23
 
-* Switches, 5 um fingers. NMOS about 2.2 ohm, PMOS about 3.5 ohm: the PMOS is kept narrower
-* than equal resistance would ask, because its gate charge per ohm is three times the NMOS's.
-xno out gate_n vss vss sg13_lv_nmos w=280u l=0.13u ng=56
-xpo out gate_p vdd vdd sg13_lv_pmos w=590u l=0.13u ng=118
+* Last inverters, fanout about 4 into the switch gates. Their ratios leave the
+* switches overlapping by 6 to 17 ps at the half-supply crossings: a positive gap
+* lets the capacitive branch's node swing back and costs output at the slow corners.
+xnln gate_n drive_n vss vss sg13_lv_nmos w=38.3u l=0.13u ng=8
+xpln gate_n drive_n vdd vdd sg13_lv_pmos w=77.6u l=0.13u ng=16
+xnlp gate_p drive_p vss vss sg13_lv_nmos w=80u l=0.13u ng=16
+xplp gate_p drive_p vdd vdd sg13_lv_pmos w=160u l=0.13u ng=32
 
 * Estimated wire loads
-cw1 n1 vss 4f
-cw2 n2 vss 10f
+cwa a vss 4f
+cwb b vss 6f
+cwdn drive_n vss 8f
+cwdp drive_p vss 12f
 cwgp gate_p vss 40f
 cwgn gate_n vss 25f
-cwout out vss 50f
 
-.ends output_stage
+.ends output_drive
+
+* Switches, 1.1 times the first cut, 5 um fingers
+.subckt output_switch gate_n gate_p out vdd vss
+xno out gate_n vss vss sg13_lv_nmos w=310u l=0.13u ng=62
+xpo out gate_p vdd vdd sg13_lv_pmos w=650u l=0.13u ng=130
+cwout out vss 50f
+.ends output_switch

@@ -7,6 +7,27 @@ runs of the benches named.
 Output stage
 ------------
 
+The stage is a class-D inverter (NMOS 310 µm, PMOS 650 µm, 1.1 times the first cut) behind
+four inverting stages: an input inverter of about 30 fF, a second inverter, and a predriver and
+a last inverter for each switch gate. The tapers are about 2, 3, 3 and 4. The drive sits in
+its own subcircuit (output_drive) so that the output_stage bench can feed it from a supply of
+its own and read its power. The stage inverts.
+
+Sizes tried, all with core_power (schematic, trim at 10000, so the branches are not aligned):
+
+==========================================  =========  ==============  ==============  ==================
+Drive (predrivers, last inverters, n/p µm)  Switches   slow_hot        slow_cold       typical
+==========================================  =========  ==============  ==============  ==================
+first cut, split skewed last drivers        280 / 590  9.72 dBm        9.60 dBm        not run
+three stages: 10/20, 20/40; 35/85, 80/160   310 / 650  6.27 dBm        -1.21 dBm       13.04 dBm, 58.0 mW
+four stages: 12/24, 24/48; 35/85, 80/160    310 / 650  11.15 dBm, 30%  11.51 dBm, 33%  13.05 dBm, 59.1 mW
+four stages: 14/29, 29/58; 38/78, 80/160    310 / 650  11.26 dBm, 31%  11.66 dBm, 34%  13.07 dBm, 58.3 mW
+the same drive made 1.1 times wider         336 / 708  11.46 dBm, 31%  11.84 dBm, 34%  13.18 dBm, 60.8 mW
+==========================================  =========  ==============  ==============  ==================
+
+The fourth row is the cell. The fifth reaches 11.5 dBm at slow_hot within 0.04 dB, but its
+DC power at typical passes the specification's 60 mW, so the switches stay at 1.1 times.
+
 Forced current counted as switching charge
    The first output_stage bench fed its on-resistance instances from the same supply that it
    measured, so the 10 mA forced into the output appeared as 4 pC of switching charge per cycle.
@@ -24,13 +45,65 @@ Gates unsettled at slow_hot
    gates now reach within 0.1 V of the rails at slow_hot. This costs about 4 mW·Ω at typical and
    leaves the stage at 30.6 mW·Ω against the plan's 24.
 
+Switch gates alone take more than the drive budget
+   A one-off deck that drove the switch gates of both branches from ideal 25 ps ramps, into the
+   combiner and 50 Ω, drew 5.7 mW a branch from the gate sources at typical for the 1.1 times
+   switches, and 7.2 mW at fast_cold. Miller charge from the swinging drain adds about a third.
+   The plan's 5 mW and 6.5 mW drive budgets sit below this, so no drive meets them. The cell
+   draws 10.0 mW a branch at typical and 13.2 mW at fast_cold (output_stage bench, schematic).
+   Narrower last inverters would save predriver charge, but the gate edges are already 80 to
+   100 ps at slow_hot (output_stage bench).
+
+Delayed copy too slow for a NAND/NOR non-overlap
+   A corner-stable non-overlap from a NAND and a NOR fed by the signal and a copy delayed by two
+   small inverters did not work: the delayed copy had to drive the series devices of both gates
+   and lagged by 80 to 100 ps at typical. A fast enough copy would cost as much charge as the
+   predrivers, so the non-overlap is set by the ratios of the last inverters instead.
+
+Positive non-overlap costs output at the slow corners
+   With the three-stage drive, skewing the predrivers for a gap of about +4 ps at typical gave
+   +12 ps at slow_hot, and the output there fell from 11.0 to 9.8 dBm in a two-branch test deck
+   like the output_stage bench. During the gap the capacitive branch's node is swung back by its
+   load current. The cell keeps a small overlap instead (-6 to -17 ps at the half-supply
+   crossings, output_stage bench), which costs some crowbar current through the switches but
+   keeps the node driven.
+
+Three-stage drive collapsed behind the trim cell
+   With a 30 fF input inverter driving a fanout of about 4, the stage worked from the bench's
+   squared 30 ps carrier, but behind the limiter and trim cell at slow_cold (core_power) its
+   input inverter's output only crept between the rails, the switch gates stopped at 0.7 V and
+   the output fell to -1.2 dBm. At ss, -40 °C and 1.08 V, the two thresholds add up to about the
+   supply, so an inverter with a slow input barely conducts near mid-rail. A second small
+   inverter now keeps the first stage's fanout near 2.
+
+Load still sets each branch's timing
+   With both inputs in phase, node B leads node A by 19 ps at typical and by 41 to 44 ps at the
+   slow corners (output_stage bench, node_b_lag_ps). Gate sources behind 5 Ω, in the one-off
+   deck above, still leave 12 ps at typical, and Ron against the ±25 mS of the loads alone
+   accounts for about 7 ps, so a drive cannot remove it. The centring cap in B's trim cell was
+   sized for the first cut and delays B by about 35 ps at typical (a trial run without it), so
+   at code 10000 B lags A by 8.5 to 26 ps in core_power.
+
 Combiner
 --------
 
+The legs are tuned so that neither node sees any susceptance at θ = 30, with 819 fF on each
+node: 729 fF of output stage (output_stage bench, typical), 60 fF of core wiring and 30 fF for
+the detector's input filter. The lossy sections transfer only 29 mS of the ideal 34.6, so this
+leaves +25.1 and -25.2 mS at θ = 90 rather than ±30 (combiner bench, typical). The MIM corners
+detune the T sections, and the θ = 90 susceptances move to +13.6 and -38.5 mS at slow_hot and
++31.2 and -18.2 mS at fast_cold.
+
 Compensation read through the outphasing
    Driving both combiner inputs with one source behind 3 Ω mixed the outphasing of the two node
-   voltages into the compensation susceptance, which read ±35 mS. The combiner bench now solves
-   the two-port from two one-sided AC runs and reports Im(Y11 + Y12).
+   voltages into the compensation susceptance, which read ±35 mS. The combiner bench now drives
+   both nodes from ideal sources, in phase for θ = 90 and 120 degrees apart for θ = 30, and
+   reads each node's admittance directly.
+
+First legs ignored the node capacitance
+   The first legs gave ±30 mS on their own, but each node also carries 0.7 to 0.8 pF (+10 to
+   +12 mS), and the lossy transfer over-compensates by another 4.7 mS, so with the first cut's
+   675 fF the nodes saw +40 and -19 mS. The legs now count both.
 
 Limiter and trim delay
 ----------------------
