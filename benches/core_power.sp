@@ -15,7 +15,7 @@ vdd vdd 0 {vdd}
 .func fraction(x) {x - floor(x)}
 .func trapezoid(x) {max(0, min(1, min(fraction(x) / (edge * freq), (0.5 + edge * freq - fraction(x)) / (edge * freq))))}
 bcarrier_a source_a 0 v = {vdd} * trapezoid(freq * time)
-bcarrier_b source_b 0 v = {vdd} * trapezoid(freq * time - (180 - 2 * theta) / 360)
+bcarrier_b source_b 0 v = {vdd} * trapezoid(freq * time - (180 - 2 * {theta}) / 360)
 rsource_a source_a in_a 50
 rsource_b source_b in_b 50
 
