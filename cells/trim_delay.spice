@@ -13,8 +13,8 @@ xna ctr in vss vss sg13_lv_nmos w=16u l=0.13u ng=8
 xpa ctr in vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8
 * about 290 ohm a stage, for an LSB of 1.13 ps at typical
 xr1 ctr bank1 vss rppd w=1u l=1.1u
-xnm middle bank1 vss vss sg13_lv_nmos w=3u l=0.13u ng=2
-xpm middle bank1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
+xnm middle bank1 vss vss sg13_lv_nmos w=6u l=0.13u ng=4
+xpm middle bank1 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4
 
 * second stage
 xnb ctr2 middle vss vss sg13_lv_nmos w=16u l=0.13u ng=8
@@ -22,8 +22,8 @@ xpb ctr2 middle vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8
 xr2 ctr2 bank2 vss rppd w=1u l=1.1u
 
 * re-squaring inverter, drives the output stage
-xno out bank2 vss vss sg13_lv_nmos w=3u l=0.13u ng=2
-xpo out bank2 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
+xno out bank2 vss vss sg13_lv_nmos w=6u l=0.13u ng=4
+xpo out bank2 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4
 
 * Binary bank, 31 units at the minimum MIM area (1.30 um2). Every unit is its own instance with its own
 * switch, so each draws its own mismatch.
