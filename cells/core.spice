@@ -9,8 +9,11 @@ xout_a delayed_a out_a vdd vss output_stage
 xtrim_b in_b delayed_b centre_b t0 t1 t2 t3 t4 vdd vss trim_delay
 xout_b delayed_b out_b vdd vss output_stage
 
-* window centring, puts the theta = 0 null near mid-code
-xcentre centre_b vss cap_cmim w=7.4u l=7.4u
+* Window centring. About 100 fF on B's first driver puts the theta = 0 null at codes 12.6,
+* 19.3, 22.6 and 12.0 (typical, slow_hot, slow_cold, fast_cold), so +-8 ps of skew stays
+* inside the window at every corner. B leads A more at the slow corners than any delay
+* element here tracks, so the slow corners sit high in the window and fast_cold low.
+xcentre centre_b vss cap_cmim w=8.15u l=8.15u
 
 xdetector out_a out_b early vdd vss phase_detector
 
