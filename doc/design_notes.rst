@@ -132,6 +132,38 @@ Delay step falls with code
    typical. The cost is power: 1.02 mW a cell at typical and 1.31 mW at fast_cold, against
    0.44 and 0.6 mW before.
 
+Window centring and the step to the null
+-----------------------------------------
+
+B leads A more at the slow corners
+   With both carriers in phase, node B leads node A by 19 ps at typical, 41 and 44 ps at
+   slow_hot and slow_cold and 10 ps at fast_cold (output_stage bench, schematic). A centring cap
+   on B's first trim driver adds delay in the ratio 1.47, 1.29 and 0.67 to typical, and a cap on
+   the trim cell's middle inverter 1.45, 1.49 and 0.64 (trial decks at fixed codes), so no
+   single element follows the lead. 109 fF on the middle node, with an RC offset in A, cut
+   B's output at the slow corners and was dropped. The cap on the first driver went from 7.4 to
+   8.15 µm instead, which puts the null at codes 12.6, 19.3, 22.6 and 12.0 (null bench,
+   schematic, typical, slow_hot, slow_cold, fast_cold). With ±8 ps of skew the search then
+   needs codes 5.6 to 19.7, 13.2 to 25.4, 16.8 to 28.4 and 2.4 to 21.6, all inside the range.
+
+Inverters on the bank nodes crept at slow_cold
+   With 3/6 µm inverters reading the bank nodes, branch B's node fundamental at theta = 0 fell
+   from 0.55 V at code 4 to 0.33 V at code 28 at slow_cold, and the null could not pass 16 dB
+   at any code (null bench). The middle inverter swung only 0.1 to 0.85 V, because it read a
+   slow RC edge and drove the 16/32 µm second driver, and at ss, -40 °C and 1.08 V the two
+   thresholds add up to about the supply. Both bank readers went to 6/12 µm, and the best null
+   at slow_cold rose to 41 dB.
+
+The step from alignment to the null grows at the slow corners
+   The null code at theta = 0 lies 3.0 codes (3.4 ps) past the alignment code at theta = 90 at
+   typical, 9.0 codes (11.8 and 12.3 ps) at slow_hot and slow_cold and 1.2 codes (1.0 ps) at
+   fast_cold (null bench, schematic). It grows with falling overdrive more than with the
+   switch resistance: typical devices at 1.08 V give 5.1 codes, slow devices at 1.2 V 5.5 codes.
+   A drive 1.5 times stronger (7.4 codes at slow_cold), switches with equal NMOS and PMOS
+   resistance (8.4 codes) and typical capacitors at slow_cold (8.6 codes) hardly moved it, so
+   the switches' own resistance under load current sets it, not the gate edges or the combiner's
+   corners. The detector's bias has to follow it (see Phase detector).
+
 Phase detector
 --------------
 
