@@ -1,4 +1,4 @@
-* eldrix core with its limiters, combiner and load at theta = 90, trim at 10000
+* eldrix core with its limiters, combiner and load at theta = 90, trim at a fixed code
 .include ../cells/limiter.spice
 .include ../cells/trim_delay.spice
 .include ../cells/output_stage.spice
@@ -6,7 +6,7 @@
 .include ../cells/combiner.spice
 .include ../cells/core.spice
 
-.param freq=2.45e9 edge=37.5e-12 theta=90
+.param freq=2.45e9 edge=37.5e-12 theta=90 code=16
 .param measure_end=12n
 
 vdd vdd 0 {vdd}
@@ -21,7 +21,15 @@ rsource_b source_b in_b 50
 
 xlimiter_a in_a limited_a vdd 0 limiter
 xlimiter_b in_b limited_b vdd 0 limiter
-xcore limited_a limited_b out_a out_b 0 0 0 0 vdd early vdd 0 core
+* trim bits of code
+.func bit(k) {floor(code / 2 ** k) - 2 * floor(code / 2 ** (k + 1))}
+vt0 t0 0 {vdd * bit(0)}
+vt1 t1 0 {vdd * bit(1)}
+vt2 t2 0 {vdd * bit(2)}
+vt3 t3 0 {vdd * bit(3)}
+vt4 t4 0 {vdd * bit(4)}
+
+xcore limited_a limited_b out_a out_b t0 t1 t2 t3 t4 early vdd 0 core
 xcombiner out_a out_b rf 0 combiner
 rload rf 0 50
 
