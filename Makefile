@@ -6,7 +6,7 @@ CONFIGS := signoff/eldrix.toml signoff/core.toml
 BLOCK_BENCHES := limiter trim_delay output_stage phase_detector combiner
 CORNER ?= typical
 
-.PHONY: all rtl test pytest signoff $(CONFIGS) typical blocks clean
+.PHONY: all rtl layout layout-png test pytest signoff $(CONFIGS) typical blocks clean
 
 all: rtl
 
@@ -19,8 +19,19 @@ build/rtl/eldrix_cal.vvp: rtl/eldrix_cal.sv
 pytest:
 	python3 -m pytest -q tests
 
+# The drawn core, from the kit's PCells
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+layout: build/gds/core.gds
+
+build/gds/core.gds: layout/core.py cells/core.spice cells/trim_delay.spice cells/output_stage.spice cells/phase_detector.spice
+	$(KLAYOUT) -r layout/core.py
+
+layout-png: layout
+	$(KLAYOUT) -r layout/png.py
+
 # Both configurations side by side, each printing its own report when it ends
-signoff: rtl
+signoff: rtl layout
 	$(MAKE) -j2 --output-sync=target $(CONFIGS)
 
 $(CONFIGS):

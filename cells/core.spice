@@ -14,10 +14,4 @@ xcentre centre_b vss cap_cmim w=7.4u l=7.4u
 
 xdetector out_a out_b early vdd vss phase_detector
 
-* wire loads
-cw_delayed_a delayed_a vss 3f
-cw_delayed_b delayed_b vss 3f
-cw_out_a out_a vss 60f
-cw_out_b out_b vss 60f
-cw_early early vss 5f
 .ends core

@@ -24,11 +24,4 @@ xp3n gate_n n2 vdd vdd sg13_lv_pmos w=45u l=0.13u ng=10
 xno out gate_n vss vss sg13_lv_nmos w=280u l=0.13u ng=56
 xpo out gate_p vdd vdd sg13_lv_pmos w=590u l=0.13u ng=118
 
-* Estimated wire loads
-cw1 n1 vss 4f
-cw2 n2 vss 10f
-cwgp gate_p vss 40f
-cwgn gate_n vss 25f
-cwout out vss 50f
-
 .ends output_stage

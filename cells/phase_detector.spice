@@ -78,22 +78,4 @@ xs2nb s2 early vss vss sg13_lv_nmos w=1u l=0.13u
 xs2pa late oa vdd vdd sg13_lv_pmos w=1u l=0.13u
 xs2pb late early vdd vdd sg13_lv_pmos w=1u l=0.13u
 
-* wire load estimates
-cwf1a f1a vss 2f
-cwf1b f1b vss 2f
-cwf2a f2a vss 2f
-cwf2b f2b vss 2f
-cwga ga vss 2f
-cwgb gb vss 2f
-cwclock1 clock1 vss 1f
-cwdummy1 dummy1 vss 1f
-cwclock clock vss 3f
-cwtail tail vss 2f
-cwpa pa vss 1f
-cwpb pb vss 1f
-cwoa oa vss 2f
-cwob ob vss 2f
-cwearly early vss 3f
-cwlate late vss 2f
-
 .ends phase_detector

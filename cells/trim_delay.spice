@@ -83,9 +83,4 @@ xs4_15 s4_15 t4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xnb out bank vss vss sg13_lv_nmos w=3u l=0.13u ng=2
 xpb out bank vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
 
-* estimated wire loads
-cwctr ctr vss 2f
-cwbank bank vss 5f
-cwout out vss 3f
-
 .ends trim_delay

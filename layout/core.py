@@ -1,0 +1,983 @@
+# Drawn core of eldrix: run as KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
+
+import os
+import re
+
+import klayout.db as db
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+OUTPUT = os.path.join(ROOT, "build", "gds", "core.gds")
+
+# Kit layers
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0), "substrate": (40, 0),
+    "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0), "via3": (49, 0),
+    "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0), "topvia1": (125, 0), "topmetal1": (126, 0),
+}
+METALS = ["metal1", "metal2", "metal3", "metal4", "metal5", "topmetal1"]
+
+# cut: (size, space, enclosure below, enclosure above); spaces are the kit's array values
+CUTS = {
+    "cont": (160, 200, 70, 50),
+    "via1": (190, 290, 50, 50),
+    "via2": (190, 290, 50, 50),
+    "via3": (190, 290, 50, 50),
+    "via4": (190, 290, 50, 50),
+    "topvia1": (420, 420, 100, 420),
+}
+CUT_ABOVE = dict(zip(METALS, ["via1", "via2", "via3", "via4", "topvia1"]))
+
+layout = db.Layout()
+layout.dbu = 0.001
+library = db.Library.library_by_name("SG13_dev")
+
+
+def layer(name):
+    return layout.layer(*LAYERS[name])
+
+
+# Sizes from the cells' SPICE
+
+def read_subcircuits(path):
+    text = open(path).read()
+    text = re.sub(r"\n\+", " ", text)
+    circuits, current = {}, None
+    for line in text.splitlines():
+        line = line.split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            current = circuits[words[1]] = {"ports": words[2:], "devices": {}}
+        elif keyword == ".ends":
+            current = None
+        elif current is not None and keyword[0] in "xc":
+            plain = [word for word in words[1:] if "=" not in word]
+            parameters = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+            current["devices"][words[0].lower()] = {"nodes": plain[:-1], "model": plain[-1], **parameters}
+    return circuits
+
+
+CELLS = {}
+for name in ["core", "trim_delay", "output_stage", "phase_detector"]:
+    CELLS.update(read_subcircuits(os.path.join(ROOT, "cells", name + ".spice")))
+
+
+def nanometres(value):
+    value = value.strip().lower()
+    scale = {"u": 1000, "n": 1, "m": 1e6}.get(value[-1])
+    return round(float(value[:-1]) * scale) if scale else round(float(value) * 1e9)
+
+
+def device(cell, name):
+    return CELLS[cell]["devices"][name]
+
+
+# Drawing primitives (nm)
+
+def rectangle(cell, name, left, bottom, right, top):
+    assert right > left and top > bottom, (name, left, bottom, right, top)
+    assert not any(value % 5 for value in (left, bottom, right, top)), (name, left, bottom, right, top)
+    cell.shapes(layer(name)).insert(db.Box(left, bottom, right, top))
+
+
+def cuts(cell, name, left, bottom, right, top, margin_x, margin_y):
+    size, space, _, _ = CUTS[name]
+    # leave 5 nm spare each side so the array can sit on the 5 nm grid
+    columns = (right - left - 2 * margin_x - 10 + space) // (size + space)
+    rows = (top - bottom - 2 * margin_y - 10 + space) // (size + space)
+    assert columns > 0 and rows > 0, (name, left, bottom, right, top)
+    x0 = 5 * round((left + right - columns * size - (columns - 1) * space) / 10)
+    y0 = 5 * round((bottom + top - rows * size - (rows - 1) * space) / 10)
+    for column in range(columns):
+        for row in range(rows):
+            x, y = x0 + column * (size + space), y0 + row * (size + space)
+            rectangle(cell, name, x, y, x + size, y + size)
+
+
+def stack(cell, box, low, high, narrow=False):
+    """Metal from low to high over box, joined by as many cuts as fit."""
+    left, bottom, right, top = box
+    levels = METALS[METALS.index(low):METALS.index(high) + 1]
+    for metal in levels:
+        rectangle(cell, metal, left, bottom, right, top)
+    for metal in levels[:-1]:
+        cut = CUT_ABOVE[metal]
+        margin = max(CUTS[cut][2:])
+        if narrow and right - left < top - bottom:
+            cuts(cell, cut, left, bottom, right, top, 10, margin)
+        elif narrow:
+            cuts(cell, cut, left, bottom, right, top, margin, 10)
+        else:
+            cuts(cell, cut, left, bottom, right, top, margin, margin)
+
+
+def label(cell, metal, text, x, y):
+    number, _ = LAYERS[metal]
+    cell.shapes(layout.layer(number, 25)).insert(db.Text(text, db.Trans(x, y)))
+
+
+def pcell(kind, **parameters):
+    index = layout.add_pcell_variant(library, library.layout().pcell_id(kind), parameters)
+    return layout.cell(index)
+
+
+def boxes(cell, name):
+    index = layout.find_layer(*LAYERS[name])
+    found = {(shape.shape().box.left, shape.shape().box.bottom, shape.shape().box.right, shape.shape().box.top)
+             for shape in cell.begin_shapes_rec(index)} if index is not None else set()
+    return sorted(found)
+
+
+def ptap(cell, left, bottom, right, top):
+    """Substrate tie under a vss rail; its metal comes with the rail."""
+    rectangle(cell, "activ", left, bottom, right, top)
+    rectangle(cell, "substrate", left, bottom, right, top)
+    rectangle(cell, "psd", left - 30, bottom - 30, right + 30, top + 30)
+    cuts(cell, "cont", left, bottom, right, top, 70, 70)
+
+
+def ntap(cell, left, bottom, right, top):
+    rectangle(cell, "activ", left, bottom, right, top)
+    cuts(cell, "cont", left, bottom, right, top, 70, 70)
+
+
+# Transistors
+#
+# Every transistor is a cell of its own with its fingers upright and its channel side up: a poly
+# gate bar over the active with its pad to the left, and a drain bar above that on metal2. Sources
+# run down to the rail. PMOS cells are placed mirrored, so their channel side faces down.
+
+GATE_PAD = 700
+DRAIN_GAP = 690
+
+
+class Transistor:
+    def __init__(self, name, spec, rail_gap, strip_top="metal2", drain_height=300, drain_pad=True, source_bar=False):
+        kind = "nmos" if "nmos" in spec["model"] else "pmos"
+        self.cell = layout.create_cell(name)
+        body = pcell(kind, w=spec["w"], l=spec["l"], ng=spec.get("ng", "1"))
+        self.cell.insert(db.CellInstArray(body.cell_index(), db.Trans()))
+        strips = boxes(body, "metal1")
+        polys = boxes(body, "poly")
+        active = max(boxes(body, "activ"), key=lambda box: (box[2] - box[0]) * (box[3] - box[1]))
+        width = active[3]
+        self.width = active[2]
+        levels = METALS[:METALS.index(strip_top) + 1]
+        centres = [(box[0] + box[2]) // 2 for box in strips]
+        self.gate_y = width + 330
+        self.drain_bottom = width + DRAIN_GAP
+        self.top = self.drain_bottom + drain_height
+        self.drains = centres[1::2]
+        self.sources = centres[0::2]
+
+        # strips, sources to the rail and drains to the drain bar
+        for index, centre in enumerate(centres):
+            left, right = centre - 110, centre + 110
+            stack(self.cell, (left, 0, right, width), "metal1", strip_top, narrow=True)
+            if index % 2 == 0 and source_bar:
+                rectangle(self.cell, "metal2", left, -600, right, 0)
+            elif index % 2 == 0:
+                for metal in levels:
+                    rectangle(self.cell, metal, left, -rail_gap - 100, right, 0)
+            else:
+                for metal in levels[1:]:
+                    rectangle(self.cell, metal, left, width, right, self.top)
+        for metal in levels[1:]:
+            rectangle(self.cell, metal, self.drains[0] - 110, self.drain_bottom, self.drains[-1] + 110, self.top)
+
+        # gate bar, contacted over every finger, pad on the left
+        bar = (-GATE_PAD, width + 180, polys[-1][2] + 100, width + 480)
+        rectangle(self.cell, "poly", *bar)
+        rectangle(self.cell, "metal1", *bar)
+        for poly in polys:
+            centre = (poly[0] + poly[2]) // 2
+            rectangle(self.cell, "cont", centre - 80, width + 250, centre + 80, width + 410)
+        rectangle(self.cell, "cont", -530, width + 250, -370, width + 410)
+        stack(self.cell, (-GATE_PAD, width + 180, -200, width + 480), "metal1", "metal4")
+        self.gate_x = -450
+
+        # source bar under the active, its pad right of the device
+        self.source_x = None
+        if source_bar:
+            rectangle(self.cell, "metal2", self.sources[0] - 110, -600, self.width + 850, -300)
+            stack(self.cell, (self.width + 350, -600, self.width + 850, -300), "metal2", "metal4")
+            self.source_x = self.width + 600
+            self.width += 850
+
+        # drain pad for the stub into the channel
+        middle = (self.drains[0] + self.drains[-1]) // 2
+        self.drain_x = middle
+        if drain_pad:
+            stack(self.cell, (middle - 250, self.top - 300, middle + 250, self.top), "metal2", "metal4")
+
+
+# Rows
+#
+# A row has NMOS on a vss rail at the bottom and mirrored PMOS under a vdd rail at the top. Between
+# them runs a channel of metal3 tracks, one a net, fed by metal4 stubs from the gate pads and
+# drain bars.
+
+RAIL = 2400
+N_GAP = 400
+P_GAP = 700
+TRACK_PITCH = 550
+STUB = 300
+
+
+class Row:
+    def __init__(self, cell, left, right, n_gap=N_GAP, p_gap=P_GAP, rails=("vss", "vdd")):
+        self.cell = cell
+        self.left, self.right = left, right
+        self.n_gap, self.p_gap = n_gap, p_gap
+        self.rails = rails
+        self.n_base = RAIL + n_gap
+        self.columns = []
+        self.terminals = []
+        self.reserved = []
+        self.reaches = []
+        self.ties = []
+
+    def place(self, x, n=None, p=None, n_nets=(None, None), p_nets=(None, None), n_shift=0):
+        self.columns.append((x, n, p, n_nets, p_nets, n_shift))
+        for transistor, nets, side, shift in ((n, n_nets, "n", n_shift), (p, p_nets, "p", 0)):
+            if not transistor:
+                continue
+            gate, drain, source = (tuple(nets) + (None,))[:3]
+            if gate:
+                self.terminals.append((gate, x + shift + transistor.gate_x, side, transistor.gate_y))
+            if drain:
+                self.terminals.append((drain, x + shift + transistor.drain_x, side, transistor.top))
+            if source:
+                self.terminals.append((source, x + shift + transistor.source_x, side, -450))
+
+    def reach(self, net, x):
+        self.reaches.append((net, x))
+
+    def terminal(self, net, x, side, height):
+        """A stub from a point at height over the n base (side n) or under the p base (side p)."""
+        self.terminals.append((net, x, side, height))
+
+    def tie(self, net, x, side):
+        """A stub from inside a rail to the net's track."""
+        height = -(self.n_gap + RAIL // 2) if side == "n" else -(self.p_gap + RAIL // 2)
+        self.terminals.append((net, x, side, height))
+        self.ties.append((x, side))
+        self.reserved.append((x - 300, x + 300))
+
+    def below(self, spans):
+        below = {net: set() for net in spans}
+        for net, x, side, _ in self.terminals:
+            for other, x2, side2, _ in self.terminals:
+                if side == "n" and side2 == "p" and net != other and abs(x - x2) < STUB + 210:
+                    below[other].add(net)
+        return below
+
+    def orderable(self):
+        nets = {terminal[0] for terminal in self.terminals}
+        below = self.below(nets)
+        waiting = set(nets)
+        while waiting:
+            ready = {net for net in waiting if not below[net] & waiting}
+            if not ready:
+                return False
+            waiting -= ready
+        return True
+
+    def natural_rail(self):
+        """Where the top rail would sit with no spare tracks."""
+        self.plan()
+        return self.p_base + self.p_gap
+
+    def plan(self, vdd_rail=None):
+        n_base = self.n_base
+        n_top = max([n_base + n.top for _, n, _, _, _, _ in self.columns if n]
+                    + [n_base + height for _, _, side, height in self.terminals if side == "n"])
+        self.channel = n_top + 250
+
+        # Tracks by the left-edge rule. Where an n stub and a p stub of two nets meet at one x, the
+        # n net's track must lie below the p net's.
+        spans = {}
+        for net, x in [terminal[:2] for terminal in self.terminals] + self.reaches:
+            low, high = spans.get(net, (x, x))
+            spans[net] = (min(low, x), max(high, x))
+        self.tracks = {}
+        below = self.below(spans)
+        waiting = dict(spans)
+        while waiting:
+            ready = [net for net in waiting if not below[net] & set(waiting)]
+            assert ready, f"tracks cannot be ordered: {sorted(waiting)}"
+            net = min(ready, key=lambda net: spans[net][0])
+            index = max([self.tracks[other] + 1 for other in below[net]], default=0)
+            while not all(spans[other][1] + 1200 < spans[net][0] or spans[net][1] + 1200 < spans[other][0]
+                          for other, track in self.tracks.items() if track == index):
+                index += 1
+            self.tracks[net] = index
+            del waiting[net]
+        count = max(self.tracks.values()) + 1
+        p_depth = max([p.top for _, _, p, _, _, _ in self.columns if p]
+                      + [height for _, _, side, height in self.terminals if side == "p"])
+        self.p_base = self.channel + TRACK_PITCH * count + 100 + p_depth
+        if vdd_rail is not None:
+            assert self.p_base <= vdd_rail - self.p_gap, (self.p_base, vdd_rail - self.p_gap)
+            self.p_base = vdd_rail - self.p_gap
+        spare = (self.p_base - p_depth - 100 - self.channel) // TRACK_PITCH - count
+        self.track_y = {net: self.channel + 150 + TRACK_PITCH * (index + spare // 2) for net, index in self.tracks.items()}
+        self.vdd_rail = self.p_base + self.p_gap
+        self.top = self.vdd_rail + RAIL
+        self.spans = spans
+        self.p_depth = p_depth
+
+    def build(self, vdd_rail=None, bottom_rail=True):
+        self.plan(vdd_rail)
+        cell, n_base, p_depth, spans = self.cell, self.n_base, self.p_depth, self.spans
+
+        # transistors
+        for x, n, p, _, _, shift in self.columns:
+            if n:
+                cell.insert(db.CellInstArray(n.cell.cell_index(), db.Trans(x + shift, n_base)))
+            if p:
+                cell.insert(db.CellInstArray(p.cell.cell_index(), db.Trans(db.Trans.M0, x, self.p_base)))
+
+        # tracks and stubs
+        stubs = []
+        for net, (low, high) in spans.items():
+            y = self.track_y[net]
+            rectangle(cell, "metal3", low - STUB // 2, y - 150, max(high + STUB // 2, low + 350), y + 150)
+        for net, x, side, height in self.terminals:
+            y = self.track_y[net]
+            start = n_base + height if side == "n" else self.p_base - height
+            low, high = min(start, y) - 150, max(start, y) + 150
+            stubs.append((net, x, low, high))
+            rectangle(cell, "metal4", x - STUB // 2, low, x + STUB // 2, high)
+            cuts(cell, "via3", x - 150, y - 150, x + 150, y + 150, 50, 50)
+        for x, side in self.ties:
+            y = RAIL // 2 if side == "n" else self.vdd_rail + RAIL // 2
+            stack(cell, (x - 150, y - 400, x + 150, y + 400), "metal3", "metal4")
+        for index, (net, x, low, high) in enumerate(stubs):
+            for other, x2, low2, high2 in stubs[index + 1:]:
+                if net != other and abs(x - x2) < STUB + 210 and low < high2 + 210 and low2 < high + 210:
+                    raise ValueError(f"stubs of {net} and {other} collide at x = {x}, {x2}")
+
+        # rails with their ties, the n well; no rail pad where a stub crosses
+        for _, x, low, high in stubs:
+            self.reserved.append((x - 300, x + 300, low, high))
+        if bottom_rail:
+            self.rail(0, self.rails[0])
+        if self.rails[1]:
+            self.rail(self.vdd_rail, self.rails[1])
+        if self.rails[1] == "vdd":
+            rectangle(cell, "nwell", self.left, self.p_base - p_depth - 200, self.right, self.top + 400)
+
+    def rail(self, bottom, net):
+        cell = self.cell
+        top = bottom + RAIL
+        if net == "vss":
+            ptap(cell, self.left + 200, bottom + 300, self.right - 200, top - 300)
+        else:
+            ntap(cell, self.left + 400, bottom + 300, self.right - 400, top - 300)
+        stack(cell, (self.left, bottom, self.right, top), "metal1", "metal3")
+        rectangle(cell, "topmetal1", self.left, bottom, self.right, top)
+        crossing = [(low, high) for low, high, *span in self.reserved if not span or (span[0] < top and bottom < span[1])]
+        x = self.left + 200
+        while x + 1400 < self.right - 200:
+            if all(x + 1400 + 250 < low or high + 250 < x for low, high in crossing):
+                stack(cell, (x, bottom + 300, x + 1400, top - 300), "metal3", "topmetal1")
+                x += 3000
+            else:
+                x += 600
+
+
+# Trim bank
+#
+# Units sit on a 2.6 um grid, each over its own switch, with a ring of dummies whose plates are
+# shorted to the bank. Bits are spread over point-symmetric pairs of places so that each bit's
+# centroid is the array's centre. The switch gates reach their bit on metal3 lines along each row,
+# and the lines meet metal4 buses left of the array.
+
+UNIT = 2600
+BIT_SLOTS = [300, 1300, 1800, 2300]
+BUS_PITCH = 600
+
+
+def mim_length(spec):
+    """The kit's smallest MIM is 1.30 um2, above 1.14 um squared: lengthen by up to 1%, within LVS tolerance."""
+    width, length = nanometres(spec["w"]), nanometres(spec["l"])
+    if width * length >= 1300000:
+        return spec["l"]
+    longer = -(-1300000 // width // 5) * 5
+    assert longer <= 1.01 * length, spec
+    return f"{longer / 1000}u"
+
+
+def bank_units():
+    devices = CELLS["trim_delay"]["devices"]
+    switches = {spec["nodes"][0]: spec for spec in devices.values() if "nmos" in spec["model"]}
+    units = []
+    for name, spec in devices.items():
+        if spec["model"] == "cap_cmim" and spec["nodes"][0] == "bank":
+            switch = switches[spec["nodes"][1]]
+            units.append((spec, switch, switch["nodes"][1]))
+    return units
+
+
+def bank_pattern(units, columns=8):
+    """Bit of each inner place, None for a dummy, by stride over point-symmetric pairs."""
+    rows = -(-len(units) // columns)
+    rows += rows % 2
+    counts = {}
+    for _, _, bit in units:
+        counts[bit] = counts.get(bit, 0) + 1
+    tokens = {bit: count // 2 for bit, count in counts.items()}
+    odd = [bit for bit, count in counts.items() if count % 2]
+    pairs = rows * columns // 2
+    odd += [None] * (2 * (pairs - sum(tokens.values())) - len(odd))
+    halves = list(zip(odd[0::2], odd[1::2]))
+    order, given = [], {bit: 0 for bit in tokens}
+    for step in range(pairs - len(halves)):
+        bit = max((bit for bit in tokens if given[bit] < tokens[bit]),
+                  key=lambda bit: (tokens[bit] * (step + 1) / (pairs - len(halves)) - given[bit], tokens[bit]))
+        given[bit] += 1
+        order.append((bit, bit))
+    middle = len(order) // 2
+    order[middle:middle] = halves
+    grid = [[None] * columns for _ in range(rows)]
+    places = [(row, column) for row in range(rows // 2) for column in range(columns)]
+    for (row, column), (first, second) in zip(places, order):
+        grid[row][column] = first
+        grid[rows - 1 - row][columns - 1 - column] = second
+    return grid
+
+
+def bank_cell():
+    cell = layout.create_cell("trim_bank")
+    units = bank_units()
+    grid = bank_pattern(units)
+    rows, columns = len(grid) + 2, len(grid[0]) + 2
+    bits = sorted({bit for _, _, bit in units}, reverse=True)
+    cap, switch, _ = units[0]
+    unit = pcell("cmim", w=cap["w"], l=mim_length(cap))
+    body = pcell("nmos", w=switch["w"], l=switch["l"], ng=switch.get("ng", "1"))
+    width, length = nanometres(cap["w"]), nanometres(mim_length(cap))
+    offset = (5 * ((UNIT - width) // 10), 5 * ((UNIT - length) // 10))
+    buses = {bit: -1800 - BUS_PITCH * (len(bits) - 1 - index) for index, bit in enumerate(bits)}
+
+    for row in range(rows):
+        for column in range(columns):
+            x, y = column * UNIT, row * UNIT
+            cell.insert(db.CellInstArray(unit.cell_index(), db.Trans(x + offset[0], y + offset[1])))
+            inner = 0 < row < rows - 1 and 0 < column < columns - 1
+            bit = grid[row - 1][column - 1] if inner else None
+            if bit is None:
+                # dummy: bottom plate to the bank through the plane
+                rectangle(cell, "topvia1", x + 230, y + 230, x + 650, y + 650)
+                continue
+            cell.insert(db.CellInstArray(body.cell_index(), db.Trans(x + 600, y + 600)))
+            rectangle(cell, "metal1", x + 670, y + 350, x + 830, y + 600)
+            rectangle(cell, "poly", x + 855, y + 1280, x + 1155, y + 1580)
+            rectangle(cell, "cont", x + 925, y + 1350, x + 1085, y + 1510)
+            rectangle(cell, "metal1", x + 855, y + 1285, x + 1155, y + 1590)
+            cuts(cell, "via1", x + 855, y + 1285, x + 1155, y + 1590, 50, 50)
+            slot = BIT_SLOTS[row_bits(grid[row - 1]).index(bit)]
+            low, high = min(1285, slot - 150), max(1590, slot + 150)
+            rectangle(cell, "metal2", x + 855, y + low, x + 1155, y + max(high, low + 500))
+            rectangle(cell, "via2", x + 910, y + slot - 95, x + 1100, y + slot + 95)
+            rectangle(cell, "metal1", x + 1180, y + 620, x + 1930, y + 920)
+            stack(cell, (x + 1430, y + 620, x + 1930, y + 920), "metal1", "metal5")
+
+    # bit lines, buses, vss rails with ties and straps
+    right = columns * UNIT
+    for row in range(1, rows - 1):
+        y = row * UNIT
+        present = row_bits(grid[row - 1])
+        for bit in present:
+            slot = BIT_SLOTS[present.index(bit)]
+            last = max(column for column in range(1, columns - 1) if grid[row - 1][column - 1] == bit)
+            rectangle(cell, "metal3", buses[bit] - 150, y + slot - 100, last * UNIT + 1200, y + slot + 100)
+            rectangle(cell, "metal3", buses[bit] - 150, y + slot - 150, buses[bit] + 150, y + slot + 150)
+            cuts(cell, "via3", buses[bit] - 150, y + slot - 150, buses[bit] + 150, y + slot + 150, 50, 50)
+        rectangle(cell, "metal1", -1300, y + 100, right + 1300, y + 400)
+        for left in (-1300, right + 500):
+            ptap(cell, left + 50, y + 50, left + 750, y + 450)
+            rectangle(cell, "metal1", left, y - 100, left + 800, y + 600)
+            cuts(cell, "via1", left, y - 100, left + 800, y + 600, 50, 50)
+    for left in (-1300, right + 500):
+        rectangle(cell, "metal2", left, UNIT - 100, left + 800, rows * UNIT)
+    for bit, x in buses.items():
+        rectangle(cell, "metal4", x - 150, 0, x + 150, rows * UNIT)
+    rectangle(cell, "topmetal1", -500, -500, right + 500, rows * UNIT + 500)
+
+    # riser to the bank track from the plate of the top left dummy
+    riser = 1680
+    stack(cell, (riser - 250, (rows - 1) * UNIT + 620, riser + 250, (rows - 1) * UNIT + 920), "metal4", "metal5")
+    rectangle(cell, "metal4", riser - 150, (rows - 1) * UNIT + 620, riser + 150, rows * UNIT)
+    return cell, riser, buses, rows * UNIT, right
+
+
+def row_bits(row):
+    return sorted({bit for bit in row if bit is not None}, reverse=True)
+
+
+# Branch: trim cell and output stage in one row over the trim bank
+#
+# The branch is drawn once, for B, and placed mirrored for A. Its inner end (x = 0) faces the
+# detector and holds a corridor of metal4 risers: the carrier input at 600 and, for A only, the
+# tie of t4 to vdd at 1200.
+
+COLUMN_GAP = 1200
+SWITCH_SHIFT = 1000
+IN_RISER, TIE_RISER = 600, 1200
+BANK_GAP = 3000
+BANK_SHIFT = 5400
+
+
+def branch_cell():
+    """Places the branch; returns its row and a function that draws it with the vdd rail at a given height."""
+    cell = layout.create_cell("branch")
+    trim, stage = "trim_delay", "output_stage"
+
+    def transistor(subcircuit, name, **options):
+        spec = device(subcircuit, name)
+        return Transistor(f"{subcircuit}_{name[1:]}", spec, rail_gap=N_GAP if "nmos" in spec["model"] else P_GAP, **options)
+
+    row = Row(cell, 0, 0)
+    x = 2400
+
+    def column(n, p, n_nets, p_nets, n_shift=0, gap=COLUMN_GAP):
+        nonlocal x
+        x += GATE_PAD
+        row.place(x, n=n, p=p, n_nets=n_nets, p_nets=p_nets, n_shift=n_shift)
+        left = x
+        x += max(n.width + n_shift if n else 0, p.width if p else 0) + gap
+        return left
+
+    # trim cell: driver, resistor, re-squaring inverter
+    column(transistor(trim, "xna"), transistor(trim, "xpa"), ("in", "ctr"), ("in", "ctr"))
+    centre_riser = x
+    x += 1000
+    resistor = device(trim, "xr")
+    body = pcell("rppd", w=resistor["w"], l=resistor["l"], b="0")
+    length = nanometres(resistor["l"])
+    heads = sorted(boxes(body, "metal1"))
+    bottom = RAIL + N_GAP + 300
+    left = x + length + 430 + 200
+    cell.insert(db.CellInstArray(body.cell_index(), db.Trans(db.Trans.R90, left, bottom + 180)))
+    for (x1, y1, x2, y2), net in zip(heads, ("bank", "ctr")):
+        head = (left - y2, bottom + 180 + x1, left - y1, bottom + 180 + x2)
+        stack(cell, head, "metal1", "metal4")
+        row.terminal(net, (head[0] + head[2]) // 2, "n", head[3] - RAIL - N_GAP)
+    x = left + 430 + COLUMN_GAP
+    bank_riser = x + 500
+    x += 1000 + COLUMN_GAP
+    column(transistor(trim, "xnb"), transistor(trim, "xpb"), ("bank", "delayed"), ("bank", "delayed"))
+
+    # output stage
+    column(transistor(stage, "xn1"), transistor(stage, "xp1"), ("delayed", "n1"), ("delayed", "n1"))
+    column(transistor(stage, "xn2"), transistor(stage, "xp2"), ("n1", "n2"), ("n1", "n2"))
+    column(transistor(stage, "xn3p"), transistor(stage, "xp3p"), ("n2", "gate_p"), ("n2", "gate_p"))
+    column(transistor(stage, "xn3n"), transistor(stage, "xp3n"), ("n2", "gate_n"), ("n2", "gate_n"))
+    switch_n = transistor(stage, "xno", strip_top="metal3", drain_pad=False)
+    switch_p = transistor(stage, "xpo", strip_top="metal3", drain_pad=False)
+    shift = SWITCH_SHIFT
+    switch_x = column(switch_n, switch_p, ("gate_n", None), ("gate_p", None), n_shift=shift, gap=0)
+    right = x + 3000
+    row.right = right
+
+    # corridor and risers through the vss rail
+    below = -(RAIL + N_GAP + 400)
+    row.terminal("in", IN_RISER, "n", below)
+    row.terminal("ctr", centre_riser, "n", below)
+    row.terminal("bank", bank_riser, "n", below)
+    row.reach("out", switch_x + shift + switch_n.drains[0] + 400)
+    row.reach("out", 0)
+
+    # the bank's buses rise into the vss rail in A, so no rail pad there
+    bank = bank_cell()
+    origin = centre_riser + BANK_SHIFT
+    row.reserved = [(IN_RISER - 300, TIE_RISER + 300), (centre_riser - 300, centre_riser + 300), (bank_riser - 300, bank_riser + 300)]
+    row.reserved += [(origin + x - 300, origin + x + 300) for x in bank[2].values()]
+    return row, lambda vdd_rail: finish_branch(cell, row, vdd_rail, switch_x + shift, switch_n, switch_p, right, centre_riser, bank_riser, bank)
+
+
+def finish_branch(cell, row, vdd_rail, switch_x, switch_n, switch_p, right, centre_riser, bank_riser, bank):
+    row.build(vdd_rail)
+
+    # output bus, from drain bar to drain bar and out to the edge
+    bus = (switch_x + switch_n.drains[0] - 110, row.n_base + switch_n.drain_bottom,
+           right, row.p_base - switch_p.drain_bottom)
+    stack(cell, bus, "metal2", "topmetal1")
+    rectangle(cell, "metal2", switch_x - SWITCH_SHIFT + switch_p.drains[0] - 110, bus[1], bus[2], bus[3])
+
+    # trim bank below the vss rail, right of the centring riser, joined to its stub by a jog
+    bank, riser, buses, height, width = bank
+    origin = (centre_riser + BANK_SHIFT, -BANK_GAP - height)
+    cell.insert(db.CellInstArray(bank.cell_index(), db.Trans(*origin)))
+    jog = origin[1] + height + 1500
+    rectangle(cell, "metal4", bank_riser - 150, jog - 150, bank_riser + 150, -300)
+    rectangle(cell, "metal3", min(bank_riser, origin[0] + riser) - 150, jog - 150, max(bank_riser, origin[0] + riser) + 150, jog + 150)
+    for end in (bank_riser, origin[0] + riser):
+        cuts(cell, "via3", end - 150, jog - 150, end + 150, jog + 150, 50, 50)
+    rectangle(cell, "metal4", origin[0] + riser - 150, origin[1] + height - 100, origin[0] + riser + 150, jog + 150)
+    for strap in (-1300, width + 500):
+        rectangle(cell, "metal2", origin[0] + strap, origin[1] + height - 100, origin[0] + strap + 800, 300)
+    buses = {bit: origin[0] + value for bit, value in buses.items()}
+    return {"cell": cell, "row": row, "buses": buses, "bank_bottom": origin[1], "bank_top": origin[1] + height,
+            "centre_riser": centre_riser, "right": right, "bus": bus, "origin": origin}
+
+
+# Phase detector
+#
+# One row between the branches, on the same rails. Branch A's side is on the left. The input
+# pair is split into halves in an A B B A array with a dummy at each end, and the latch,
+# precharge and squaring devices of each side are mirrored about the centre.
+
+DETECTOR_GAP = 1000
+RISER_LANE = 1500
+
+
+def split(spec, parts):
+    fingers = int(spec.get("ng", "1"))
+    assert fingers % parts == 0, spec
+    width = nanometres(spec["w"]) // parts
+    return dict(spec, w=f"{width / 1000}u", ng=str(fingers // parts))
+
+
+def detector_cell(vdd_rail=None):
+    cell = layout.create_cell("detector")
+    part = "phase_detector"
+
+    def transistor(name, spec=None, label=None, **options):
+        spec = spec or device(part, name)
+        gap = DETECTOR_GAP
+        return Transistor(f"detector_{label or name[1:]}", spec, rail_gap=gap, **options)
+
+    pair_halves = {name: split(device(part, name), 2) for name in ("xina", "xinb")}
+    finger = nanometres(pair_halves["xina"]["w"]) // int(pair_halves["xina"]["ng"])
+    dummy = dict(pair_halves["xina"], w=f"{finger / 1000}u", ng="1")
+
+    # columns of mirrored NMOS and PMOS: (name, gate, drain, source or None for the rail)
+    left_columns = [
+        (("xs2nb", "early", "s2"), ("xs2pb", "early", "late")),
+        (("xs2na", "oa", "late", "s2"), ("xs2pa", "oa", "late")),
+        (("xsq2n", "clock1", "clock"), ("xsq2p", "clock1", "clock")),
+        (("xsq1n", "a", "clock1"), ("xsq1p", "a", "clock1")),
+        (("xlna", "ob", "oa", "pa"), ("xlpa", "ob", "oa")),
+    ]
+    right_columns = [
+        (("xlnb", "oa", "ob", "pb"), ("xlpb", "oa", "ob")),
+        (("xdsq1n", "b", "dummy1"), ("xdsq1p", "b", "dummy1")),
+        (("xdsq2n", "dummy1", "vss"), ("xdsq2p", "dummy1", "vdd")),
+        (("xmbias", "vdd", "bottom"), None),
+        (("xs1na", "ob", "early", "s1"), ("xs1pa", "ob", "early")),
+        (("xs1nb", "late", "s1"), ("xs1pb", "late", "early")),
+    ]
+    centre_n = [
+        (transistor(None, dummy, "dummy_a"), ("vss", "vss")),
+        (transistor(None, pair_halves["xina"], "ina_1", source_bar=True), ("ga", "pa", "tail")),
+        (transistor(None, pair_halves["xinb"], "inb_1", source_bar=True), ("gb", "pb", "tail")),
+        (transistor("xtail"), ("clock", "tail")),
+        (transistor(None, pair_halves["xinb"], "inb_2", source_bar=True), ("gb", "pb", "tail")),
+        (transistor(None, pair_halves["xina"], "ina_2", source_bar=True), ("ga", "pa", "tail")),
+        (transistor(None, dummy, "dummy_b"), ("vss", "vss")),
+    ]
+    centre_p = [
+        (transistor("xproa"), ("clock", "oa")),
+        (transistor("xprpa"), ("clock", "pa")),
+        (transistor("xeqp", source_bar=True), ("clock", "pa", "pb")),
+        (transistor("xeqo", source_bar=True), ("clock", "oa", "ob")),
+        (transistor("xprpb"), ("clock", "pb")),
+        (transistor("xprob"), ("clock", "ob")),
+    ]
+    sources = ("xs2na", "xlna", "xlnb", "xs1na", "xeqp", "xeqo")
+
+    def made(entry):
+        if not entry:
+            return None, ()
+        name, *nets = entry
+        return transistor(name, source_bar=name in sources), tuple(nets)
+
+    left_made = [(made(n), made(p)) for n, p in left_columns]
+    right_made = [(made(n), made(p)) for n, p in right_columns]
+
+    def column_width(item):
+        (n, _), (p, _) = item
+        return GATE_PAD + max(n.width if n else 0, p.width if p else 0) + COLUMN_GAP
+
+    def group_width(devices):
+        return sum(GATE_PAD + item.width + COLUMN_GAP for item, _ in devices)
+
+    centre = max(group_width(centre_n), group_width(centre_p)) + 2 * RISER_LANE
+    total = sum(map(column_width, left_made)) + centre + sum(map(column_width, right_made)) + 2 * RISER_LANE
+    left = -(total // 2) // 5 * 5
+    row = Row(cell, left - 1500, left + total + 1500, n_gap=DETECTOR_GAP, p_gap=DETECTOR_GAP)
+    above = -(DETECTOR_GAP + RAIL + 400)
+    row.terminal("a", left + RISER_LANE // 2, "p", above)
+    x = left + RISER_LANE
+    for item in left_made:
+        (n, n_nets), (p, p_nets) = item
+        row.place(x + GATE_PAD, n=n, p=p, n_nets=n_nets, p_nets=p_nets)
+        x += column_width(item)
+    row.terminal("ga", x + RISER_LANE // 2, "p", above)
+    centre_left = x + RISER_LANE
+    x += centre
+    row.terminal("gb", x - RISER_LANE // 2, "p", above)
+    for item in right_made:
+        (n, n_nets), (p, p_nets) = item
+        row.place(x + GATE_PAD, n=n, p=p, n_nets=n_nets, p_nets=p_nets)
+        if n and n_nets[1] == "bottom":
+            row.terminal("bottom", x + GATE_PAD + n.drain_x, "p", above)
+        x += column_width(item)
+    row.terminal("b", x + RISER_LANE // 2, "p", above)
+    row.tie("vss", left - 800, "n")
+    row.tie("vdd", x + RISER_LANE + 800, "p")
+
+    # centre: the pair array, with the precharge row above it shifted until the tracks can be ordered
+    inner = centre - 2 * RISER_LANE
+    x = centre_left + (inner - group_width(centre_n)) // 2 // 5 * 5
+    for transistor_, nets in centre_n:
+        row.place(x + GATE_PAD, n=transistor_, n_nets=nets)
+        x += GATE_PAD + transistor_.width + COLUMN_GAP
+    fixed = list(row.terminals), list(row.columns)
+    start = centre_left + (inner - group_width(centre_p)) // 2 // 5 * 5
+    for attempt in range(40):
+        row.terminals, row.columns = list(fixed[0]), list(fixed[1])
+        x = start + 5 * ((attempt + 1) // 2 * 100 // 5) * (1 if attempt % 2 else -1)
+        for transistor_, nets in centre_p:
+            row.place(x + GATE_PAD, p=transistor_, p_nets=nets)
+            x += GATE_PAD + transistor_.width + COLUMN_GAP
+        if row.orderable():
+            break
+    else:
+        raise ValueError("no offset of the precharge devices lets the tracks be ordered")
+    return cell, row
+    return cell, row
+
+
+# Detector passives
+#
+# Filters, coupling and common-mode network sit over the detector's vdd rail, A's filter on the
+# left and B's on the right. Resistors lie flat at the bottom, caps hang from the top with their
+# bottoms aligned, and a channel between them takes the nets. The vss caps share one metal5 plate,
+# fed by straps from the detector's vss rail.
+
+PASSIVE_GAP = 1200
+CAP_GAP = 2000
+
+
+def passive_cell(risers, straps):
+    cell = layout.create_cell("detector_passives")
+    part = "phase_detector"
+    row = Row(cell, 0, 0, n_gap=PASSIVE_GAP, p_gap=0, rails=(None, None))
+    below = -(PASSIVE_GAP + RAIL + 400)
+    for net, x in risers.items():
+        row.terminal(net, x, "n", below)
+        row.reserved.append((x - 300, x + 300))
+    base = row.n_base
+
+    def resistor(name, x, y, mirror=False, draw=False):
+        """Flat resistor with its body from x to the right, bottom at y; its pins left and right."""
+        spec = device(part, name)
+        body = pcell("rppd", w=spec["w"], l=spec["l"], b="0")
+        length = nanometres(spec["l"])
+        origin = (x + length + 430, y)
+        if draw:
+            cell.insert(db.CellInstArray(body.cell_index(), db.Trans(db.Trans.R90, *origin)))
+        pins = []
+        for x1, y1, x2, y2 in sorted(boxes(body, "metal1")):
+            left, right = origin[0] - y2, origin[0] - y1
+            bottom, top = origin[1] + x1, origin[1] + x2
+            if (right - left) * (top - bottom) < 150000:
+                top = bottom + 500
+            if draw:
+                stack(cell, (left, bottom, right, top), "metal1", "metal4")
+            pins.append(((left + right) // 2, top))
+        right_pin, left_pin = pins
+        nets = spec["nodes"][:2]
+        if mirror:
+            nets = nets[::-1]
+        return [(net, px, "n", py - base) for net, (px, py) in zip(nets, (left_pin, right_pin))]
+
+    # resistors: A's filter, the common-mode ladder, B's filter
+    widths = {name: nanometres(spec["l"]) + 860 for name, spec in CELLS[part]["devices"].items() if spec["model"] == "rppd"}
+    gap = 1500
+    ladder = ["xrtop", "xrbot1", "xrbot2", "xrbot3"]
+    stagger = 900
+    ladder_width = widths["xrtop"] + stagger * (len(ladder) - 1)
+    y = base + 200
+
+    def arrangement(shift):
+        placed = []
+        x = -(ladder_width // 2) // 5 * 5 - gap + shift
+        for name in ("xrga", "xr2a", "xr1a"):
+            x -= widths[name]
+            placed.append((name, x, y, False))
+            x -= gap
+        x = -(ladder_width // 2) // 5 * 5 + shift
+        for index, name in enumerate(ladder):
+            placed.append((name, x + stagger * index, y + 1600 * index, index % 2 == 1))
+        x = (ladder_width // 2) // 5 * 5 + gap + shift
+        for name in ("xrgb", "xr2b", "xr1b"):
+            placed.append((name, x, y, True))
+            x += widths[name] + gap
+        return placed
+
+    # shift the resistors until no pin stands in a riser's way
+    for attempt in range(60):
+        shift = 5 * ((attempt + 1) // 2 * 100 // 5) * (1 if attempt % 2 else -1)
+        placed = arrangement(shift)
+        pins = [pin for item in placed for pin in resistor(*item)]
+        if all(abs(px - x) > STUB + 300 for _, px, _, _ in pins for x in risers.values()):
+            break
+    else:
+        raise ValueError("no shift of the detector's resistors clears the risers")
+    for item in placed:
+        row.terminals.extend(resistor(*item, draw=True))
+    for net, px, _, _ in pins:
+        if net == "vdd":
+            row.tie("vdd", px - 800, "n")
+    for strap in straps:
+        row.reach("vss", strap)
+
+    # caps, bottoms aligned; (name, net of the bottom plate, or None for the shared vss plate)
+    caps = ["xcca", "xc1a", "xc2a", "xccommon", "xc2b", "xc1b", "xccb"]
+    sizes = {name: (nanometres(device(part, name)["w"]), nanometres(device(part, name)["l"])) for name in caps}
+    depth = max(length for _, length in sizes.values()) + 600
+    total = sum(width for width, _ in sizes.values()) + CAP_GAP * (len(caps) - 1)
+    x = -(total // 2) // 5 * 5
+    placed = []
+    for name in caps:
+        width, length = sizes[name]
+        top_net, bottom_net = device(part, name)["nodes"]
+        centre = x + width // 2 // 5 * 5
+        row.terminal(top_net, centre, "p", depth + 1390)
+        if bottom_net != "vss":
+            row.terminal(bottom_net, centre + 1500, "p", depth + 350)
+        placed.append((name, x, width, length, top_net, bottom_net, centre))
+        x += width + CAP_GAP
+    row.build(bottom_rail=False)
+
+    mim_bottom = row.p_base - depth
+    plate = None
+    for name, x, width, length, top_net, bottom_net, centre in placed:
+        spec = device(part, name)
+        cap = pcell("cmim", w=spec["w"], l=spec["l"])
+        cell.insert(db.CellInstArray(cap.cell_index(), db.Trans(x, mim_bottom)))
+        inset = boxes(cap, "topmetal1")[0][1]
+        rectangle(cell, "topmetal1", centre - 820, mim_bottom - 2020, centre + 820, mim_bottom + inset + 400)
+        rectangle(cell, "topvia1", centre - 210, mim_bottom - 1600, centre + 210, mim_bottom - 1180)
+        stack(cell, (centre - 310, mim_bottom - 1700, centre + 310, mim_bottom - 1080), "metal4", "metal5")
+        if bottom_net != "vss":
+            stack(cell, (centre + 1250, mim_bottom - 600, centre + 1750, mim_bottom - 300), "metal4", "metal5")
+        else:
+            box = (x - 600, mim_bottom - 600, x + width + 600, mim_bottom + length + 600)
+            plate = box if plate is None else (min(plate[0], box[0]), plate[1], max(plate[2], box[2]), max(plate[3], box[3]))
+    rectangle(cell, "metal5", *plate)
+
+    # vss straps down through the detector, joined to the vss track on the way
+    for strap in straps:
+        y = row.track_y["vss"]
+        stack(cell, (strap - 400, y - 150, strap + 400, y + 150), "metal3", "metal5")
+    return cell, row, plate
+
+
+# Core
+
+def core():
+    top = layout.create_cell("core")
+    detector, detector_row = detector_cell()
+    risers = {net: x for net, x, side, height in detector_row.terminals if side == "p" and height < -(DETECTOR_GAP + RAIL)}
+    branch_row, finish = branch_cell()
+    straps = [-6000, 6000]
+    for strap in straps:
+        detector_row.reserved.append((strap - 700, strap + 700))
+    passives, passive_row, plate = passive_cell(risers, straps)
+    for net, x, side, height in passive_row.terminals:
+        if side == "n" and height < 0:
+            detector_row.reserved.append((x - 300, x + 300))
+    half = detector_row.right
+    detector_row.reach("a", -half)
+    detector_row.reach("b", half)
+    vdd_rail = max(detector_row.natural_rail(), branch_row.natural_rail())
+    detector_row.build(vdd_rail)
+    branch = finish(vdd_rail)
+
+    top.insert(db.CellInstArray(detector.cell_index(), db.Trans()))
+    top.insert(db.CellInstArray(passives.cell_index(), db.Trans(0, vdd_rail)))
+    top.insert(db.CellInstArray(branch["cell"].cell_index(), db.Trans(half, 0)))
+    top.insert(db.CellInstArray(branch["cell"].cell_index(), db.Trans(db.Trans.M90, -half, 0)))
+
+    # vss straps from the detector's vss rail up to the caps' plate
+    for strap in straps:
+        stack(top, (strap - 600, 300, strap + 600, RAIL - 300), "metal3", "metal5")
+        rectangle(top, "metal5", strap - 600, 300, strap + 600, vdd_rail + plate[1] + 600)
+
+    # out tracks of the branches onto the detector's a and b tracks
+    out_y = branch["row"].track_y["out"]
+    for net, x in (("a", -half), ("b", half)):
+        y = detector_row.track_y[net]
+        rectangle(top, "metal4", x - 150, min(y, out_y) - 150, x + 150, max(y, out_y) + 150)
+        for level in (y, out_y):
+            cuts(top, "via3", x - 150, level - 150, x + 150, level + 150, 50, 50)
+
+    # A's trim tied to 10000: t0 to t3 up into the vss rail, t4 over to the corridor and up to vdd
+    def a_side(x):
+        return -half - x
+
+    for bit, x in branch["buses"].items():
+        x = a_side(x)
+        if bit == "t4":
+            jog = branch["bank_top"] + 700
+            rectangle(top, "metal3", x - 150, jog - 150, a_side(TIE_RISER) + 150, jog + 150)
+            for end in (x, a_side(TIE_RISER)):
+                cuts(top, "via3", end - 150, jog - 150, end + 150, jog + 150, 50, 50)
+            rectangle(top, "metal4", x - 150, branch["bank_top"] - 100, x + 150, jog + 150)
+            riser = a_side(TIE_RISER)
+            rectangle(top, "metal4", riser - 150, jog - 150, riser + 150, vdd_rail + RAIL // 2 + 400)
+            stack(top, (riser - 150, vdd_rail + RAIL // 2 - 400, riser + 150, vdd_rail + RAIL // 2 + 400), "metal3", "metal4")
+        else:
+            rectangle(top, "metal4", x - 150, branch["bank_top"] - 100, x + 150, RAIL // 2 + 400)
+            stack(top, (x - 150, RAIL // 2 - 400, x + 150, RAIL // 2 + 400), "metal3", "metal4")
+
+    # B's centring cap under its bank, top plate up the centring riser, bottom plate to the bank's vss strap
+    spec = device("core", "xcentre")
+    width, length = nanometres(spec["w"]), nanometres(spec["l"])
+    riser = half + branch["centre_riser"]
+    mim = (riser + 1500, branch["bank_bottom"] - 2500 - length)
+    cap = pcell("cmim", w=spec["w"], l=spec["l"])
+    top.insert(db.CellInstArray(cap.cell_index(), db.Trans(*mim)))
+    plate_top = mim[1] + boxes(cap, "topmetal1")[0][3]
+    island = plate_top - 820
+    rectangle(top, "topmetal1", riser - 730, island - 820, mim[0] + 1000, island + 820)
+    rectangle(top, "topvia1", riser - 210, island - 210, riser + 210, island + 210)
+    stack(top, (riser - 310, island - 310, riser + 310, island + 310), "metal4", "metal5")
+    rectangle(top, "metal4", riser - 150, island - 150, riser + 150, -400)
+    strap = half + branch["origin"][0] - 1300
+    stack(top, (strap, mim[1] + 1000, strap + 800, mim[1] + 1800), "metal2", "metal5")
+    rectangle(top, "metal2", strap, mim[1] + 1000, strap + 800, branch["bank_bottom"] + UNIT)
+    bottom = mim[1] - 2000
+
+    # ports on the bottom edge: carriers and B's trim code
+    for x, net in ((a_side(IN_RISER), "in_a"), (half + IN_RISER, "in_b")):
+        rectangle(top, "metal4", x - 150, bottom, x + 150, -400)
+        label(top, "metal4", net, x, bottom + 150)
+    for bit, x in branch["buses"].items():
+        rectangle(top, "metal4", half + x - 150, bottom, half + x + 150, branch["bank_bottom"] + 100)
+        label(top, "metal4", bit, half + x, bottom + 150)
+
+    # supplies, outputs and the detector's decision
+    label(top, "topmetal1", "vss", 0, RAIL // 2)
+    label(top, "topmetal1", "vdd", 0, vdd_rail + RAIL // 2)
+    bus = branch["bus"]
+    for x, net in ((a_side(branch["right"] - 500), "out_a"), (half + branch["right"] - 500, "out_b")):
+        label(top, "topmetal1", net, x, (bus[1] + bus[3]) // 2)
+    low, high = detector_row.spans["early"]
+    label(top, "metal3", "early", high, detector_row.track_y["early"])
+    return top, branch, detector_row, half, vdd_rail
+
+
+if __name__ == "__main__":
+    top, branch, detector_row, half, vdd_rail = core()
+    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+    layout.write(OUTPUT)
