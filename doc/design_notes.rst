@@ -116,3 +116,125 @@ Row parameter hidden in an include
    signoff requires the deck itself to use each row parameter, and the carrier source that uses
    the skew lives in benches/stage.inc. The system deck now maps {skew} to b_skew, which the
    include reads.
+
+Layout
+------
+
+The core is drawn by layout/core.py, which places the kit's PCells and draws their wiring, and
+``make layout`` writes build/gds/core.gds. The script reads every device size from the cells'
+SPICE files when it runs, so a resized device moves the drawing with it. ``make layout-png``
+draws doc/core_layout.png.
+
+.. image:: core_layout.png
+
+Branch B is drawn once and placed mirrored for A, so the two trim cells, output stages and routes
+to out_a and out_b are mirror images about the core's centre line. A branch is one row: NMOS on
+the vss rail at the bottom, mirrored PMOS under the vdd rail at the top, and between them a
+channel of metal3 tracks, one a net, joined to the gate pads and drain bars by metal4 stubs. The
+trim cell's driver, resistor and re-squaring inverter come first from the centre, then the
+output stage's drivers and switches, and the output bus runs out to the core's edge. The trim
+bank sits under the row as one array of units on a 2.6 µm grid, each unit over its own switch,
+inside a ring of dummies. Each bit takes point-symmetric pairs of places, so its centroid is the
+array's centre.
+
+The phase detector is a row of the same kind between the branches, on the same vss rail, with
+A's side on the left. Its input pair is split into halves in an A B B A array with the tail in
+the middle and a dummy at each end. Its filters, coupling caps and common-mode ladder sit over its
+vdd rail, A's filter on the left and B's on the right. The caps whose bottom plate is vss share
+one metal5 plate, which two metal5 straps feed from the vss rail. The detector's rows are taller
+than a branch's, so the branches' vdd rails step up to it at its ends.
+
+The output and supply wiring uses the kit's DC current limits (from its technology LEF): 1 mA/µm
+on Metal1, 2 mA/µm on Metal2 to Metal5, 15 mA/µm on TopMetal1, 0.4 mA a via and 1.4 mA a
+TopVia1.
+
+======================== ============================================= ===================
+Wiring                   Metal                                         Width
+======================== ============================================= ===================
+output bus               Metal2 to Metal5 and TopMetal1                4.0 µm, 62 µm long
+vdd and vss rails        Metal1 to Metal3, and TopMetal1                2.4 µm
+NMOS switch fingers      Metal1 to Metal3 over each source and drain   0.22 µm each
+PMOS switch fingers      Metal1 and Metal2                             0.22 µm each
+======================== ============================================= ===================
+
+The bus's TopMetal1 alone carries 60 mA. A branch's average supply current is about 22 mA, so an
+NMOS drain finger carries about 0.8 mA and a PMOS one about 0.4 mA, within the three and two
+layers above.
+
+============ =========== =========================================
+Port         Metal       Place
+============ =========== =========================================
+vss, vdd     TopMetal1   the rails across the core
+out_a, out_b TopMetal1   ends of the output buses, left and right
+in_a, in_b   Metal4      bottom edge, either side of the centre
+t0 to t4     Metal4      bottom edge, under B's trim bank
+early        Metal3      the detector's early track
+============ =========== =========================================
+
+Trim unit under the smallest MIM
+   The trim cell's units are 1.14 × 1.14 µm, 1.2996 µm², under the kit's 1.30 µm² (MIM.f). They
+   are drawn 1.14 × 1.145 µm, which LVS accepts within its 1% tolerance, and the extracted
+   netlist carries the drawn size. The schematic should move to 1.15 µm.
+
+TopMetal1 too narrow over a unit
+   A unit's own TopMetal1 is 1.26 µm wide, under the 1.64 µm minimum (TM1.a), and at a 2.6 µm
+   pitch two units' TopMetal1 cannot keep 1.64 µm apart either. The bank's top plates are
+   therefore one TopMetal1 plane, and each dummy's bottom plate is shorted to it through a
+   TopVia1, so that LVS drops the dummies. The plane covers each unit's metal5 margin, which adds
+   about 1.1 fF from the bank to every unit's bottom plate (extracted), in parallel with the
+   unit's 1.96 fF. The dummies' plates add about 7 fF from the bank to vss.
+
+Gate contacts past the bar
+   Each gate bar ended at the last finger, so its last contact stood outside the poly and the
+   metal1 (Cnt.g, M1.c). The bars now run 0.1 µm past the last finger.
+
+Small metal islands
+   Via pads of 0.3 × 0.3 µm and tracks with a single stub broke the minimum area of Metal2 and
+   Metal3 (0.144 µm², M2.d and M3.d). Pads are now at least 0.15 µm², and tracks at least
+   0.35 µm long.
+
+Via arrays laid over each other
+   The switches' drain pads put their via arrays inside those of the output bus, which gave
+   merged vias (V2.a, V3.b). The switches have no drain pad, and the out track joins the bus.
+   The same happened where the vdd rail's pads met the passive block's vdd tie and the steps
+   between the rails, and the rails now leave a gap wherever a stub crosses them.
+
+Vias off the grid
+   Centred via arrays fell between grid points (via1_drw_Offgrid and the like). Arrays now sit on
+   the 5 nm grid with 5 nm to spare on each side.
+
+Well ties and implant
+   The n-tap under the vdd rail came 0.2 µm from the well's end (NW.e, 0.24 µm), and the bank's
+   row-end p-taps had too little pSD (pSD.k, 0.25 µm²). The n-tap is inset 0.4 µm, and the bank's
+   ties are 0.7 × 0.4 µm.
+
+TopVia1 at the plane's edge
+   The ring dummies had their TopVia1 0.23 µm from the plane's edge (TV1.d, 0.42 µm). The plane
+   now runs 0.5 µm past the array.
+
+Tabs to the larger caps
+   On MIMs above a few µm the PCell draws TopMetal1 0.36 to 0.55 µm inside the MIM's edge, so a
+   tab that stopped 0.2 µm inside left a gap or a narrow step (TM1.a, TM1.b). The tabs now reach
+   into the plate by a length read from the PCell. B's centring cap also came 1.44 µm from the
+   bank's plane (TM1.b) and moved 0.5 µm down.
+
+Outputs shorted to vdd
+   LVS found out_a, out_b and vdd shorted. The detector's vdd rail had put a via stack on the
+   metal4 risers that take a and b up to the filters, and rail pads now skip every stub that
+   crosses a rail.
+
+Extracted core loses power at the slow corners
+   The core_power bench on the extracted core gives 12.68 dBm at typical, 5.75 dBm at slow_hot,
+   1.19 dBm at slow_cold and 13.63 dBm at fast_cold, against 9.72 and 9.60 dBm at slow_hot and
+   slow_cold from the schematic with estimated wire loads. In the first drawn version, at
+   slow_cold, B's switch gates rose only to 0.55 to 0.59 V. delayed_b came out with about 56%
+   duty, and the driver chain narrowed n2's low phase to about 80 ps. The wiring on the bank and
+   centring nodes is most of it (about 35 and 15 fF extracted, against 5 and 2 fF estimated).
+   With those capacitors deleted from the extracted netlist the same slow_cold run gave 7.98 dBm
+   instead of 0.95 dBm, while deleting the gate chain's gave 5.78 dBm and the output nodes'
+   1.85 dBm. The output nodes carried about 450 fF of wiring (extracted), most of it between the
+   stacked source and drain fingers of the switches, against 110 fF estimated. Metal2 as the top
+   of the PMOS fingers took this to about 360 fF. With that, and the branch rows back at their own
+   height (they had been stretched to the detector's, with a 9.9 µm output bus), the bench gave
+   the figures above. This is open. The trim cell and the output stage need sizing against the
+   extracted loads, and the combiner's legs against the larger node capacitance.

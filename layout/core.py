@@ -528,6 +528,7 @@ def row_bits(row):
 
 COLUMN_GAP = 1200
 SWITCH_SHIFT = 1000
+SWITCH_BAR = 1000
 IN_RISER, TIE_RISER = 600, 1200
 BANK_GAP = 3000
 BANK_SHIFT = 5400
@@ -578,8 +579,8 @@ def branch_cell():
     column(transistor(stage, "xn2"), transistor(stage, "xp2"), ("n1", "n2"), ("n1", "n2"))
     column(transistor(stage, "xn3p"), transistor(stage, "xp3p"), ("n2", "gate_p"), ("n2", "gate_p"))
     column(transistor(stage, "xn3n"), transistor(stage, "xp3n"), ("n2", "gate_n"), ("n2", "gate_n"))
-    switch_n = transistor(stage, "xno", strip_top="metal3", drain_pad=False)
-    switch_p = transistor(stage, "xpo", strip_top="metal3", drain_pad=False)
+    switch_n = transistor(stage, "xno", strip_top="metal3", drain_height=SWITCH_BAR, drain_pad=False)
+    switch_p = transistor(stage, "xpo", drain_height=SWITCH_BAR, drain_pad=False)
     shift = SWITCH_SHIFT
     switch_x = column(switch_n, switch_p, ("gate_n", None), ("gate_p", None), n_shift=shift, gap=0)
     right = x + 3000
@@ -899,9 +900,10 @@ def core():
     half = detector_row.right
     detector_row.reach("a", -half)
     detector_row.reach("b", half)
-    vdd_rail = max(detector_row.natural_rail(), branch_row.natural_rail())
+    vdd_rail = detector_row.natural_rail()
+    branch_rail = branch_row.natural_rail()
     detector_row.build(vdd_rail)
-    branch = finish(vdd_rail)
+    branch = finish(branch_rail)
 
     top.insert(db.CellInstArray(detector.cell_index(), db.Trans()))
     top.insert(db.CellInstArray(passives.cell_index(), db.Trans(0, vdd_rail)))
@@ -912,6 +914,14 @@ def core():
     for strap in straps:
         stack(top, (strap - 600, 300, strap + 600, RAIL - 300), "metal3", "metal5")
         rectangle(top, "metal5", strap - 600, 300, strap + 600, vdd_rail + plate[1] + 600)
+
+    # the branches' vdd rails step up to the detector's beside its ends
+    low, high = sorted((vdd_rail, branch_rail))
+    for left in (half, -half - 2000):
+        stack(top, (left, low + RAIL, left + 2000, high + RAIL), "metal1", "metal3")
+        rectangle(top, "topmetal1", left, low, left + 2000, high + RAIL)
+        if high - low > RAIL + 1200:
+            stack(top, (left + 300, low + RAIL + 300, left + 1700, high - 300), "metal3", "topmetal1")
 
     # out tracks of the branches onto the detector's a and b tracks
     out_y = branch["row"].track_y["out"]
@@ -934,8 +944,8 @@ def core():
                 cuts(top, "via3", end - 150, jog - 150, end + 150, jog + 150, 50, 50)
             rectangle(top, "metal4", x - 150, branch["bank_top"] - 100, x + 150, jog + 150)
             riser = a_side(TIE_RISER)
-            rectangle(top, "metal4", riser - 150, jog - 150, riser + 150, vdd_rail + RAIL // 2 + 400)
-            stack(top, (riser - 150, vdd_rail + RAIL // 2 - 400, riser + 150, vdd_rail + RAIL // 2 + 400), "metal3", "metal4")
+            rectangle(top, "metal4", riser - 150, jog - 150, riser + 150, branch_rail + RAIL // 2 + 400)
+            stack(top, (riser - 150, branch_rail + RAIL // 2 - 400, riser + 150, branch_rail + RAIL // 2 + 400), "metal3", "metal4")
         else:
             rectangle(top, "metal4", x - 150, branch["bank_top"] - 100, x + 150, RAIL // 2 + 400)
             stack(top, (x - 150, RAIL // 2 - 400, x + 150, RAIL // 2 + 400), "metal3", "metal4")
