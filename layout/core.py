@@ -645,14 +645,12 @@ def split(spec, parts):
     return dict(spec, w=f"{width / 1000}u", ng=str(fingers // parts))
 
 
-def detector_cell(vdd_rail=None):
+def detector_cell():
     cell = layout.create_cell("detector")
     part = "phase_detector"
 
     def transistor(name, spec=None, label=None, **options):
-        spec = spec or device(part, name)
-        gap = DETECTOR_GAP
-        return Transistor(f"detector_{label or name[1:]}", spec, rail_gap=gap, **options)
+        return Transistor(f"detector_{label or name[1:]}", spec or device(part, name), rail_gap=DETECTOR_GAP, **options)
 
     pair_halves = {name: split(device(part, name), 2) for name in ("xina", "xinb")}
     finger = nanometres(pair_halves["xina"]["w"]) // int(pair_halves["xina"]["ng"])
@@ -691,13 +689,11 @@ def detector_cell(vdd_rail=None):
         (transistor("xprpb"), ("clock", "pb")),
         (transistor("xprob"), ("clock", "ob")),
     ]
-    sources = ("xs2na", "xlna", "xlnb", "xs1na", "xeqp", "xeqo")
-
     def made(entry):
         if not entry:
             return None, ()
         name, *nets = entry
-        return transistor(name, source_bar=name in sources), tuple(nets)
+        return transistor(name, source_bar=len(nets) == 3), tuple(nets)
 
     left_made = [(made(n), made(p)) for n, p in left_columns]
     right_made = [(made(n), made(p)) for n, p in right_columns]
@@ -841,7 +837,7 @@ def passive_cell(risers, straps):
     for strap in straps:
         row.reach("vss", strap)
 
-    # caps, bottoms aligned; (name, net of the bottom plate, or None for the shared vss plate)
+    # caps, bottoms aligned
     caps = ["xcca", "xc1a", "xc2a", "xccommon", "xc2b", "xc1b", "xccb"]
     sizes = {name: (nanometres(device(part, name)["w"]), nanometres(device(part, name)["l"])) for name in caps}
     depth = max(length for _, length in sizes.values()) + 600
@@ -875,6 +871,7 @@ def passive_cell(risers, straps):
             box = (x - 600, mim_bottom - 600, x + width + 600, mim_bottom + length + 600)
             plate = box if plate is None else (min(plate[0], box[0]), plate[1], max(plate[2], box[2]), max(plate[3], box[3]))
     rectangle(cell, "metal5", *plate)
+    assert all(plate[0] < strap < plate[2] for strap in straps), (plate, straps)
 
     # vss straps down through the detector, joined to the vss track on the way
     for strap in straps:
