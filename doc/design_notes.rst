@@ -182,7 +182,8 @@ TopMetal1 too narrow over a unit
    therefore one TopMetal1 plane, and each dummy's bottom plate is shorted to it through a
    TopVia1, so that LVS drops the dummies. The plane covers each unit's metal5 margin, which adds
    about 1.1 fF from the bank to every unit's bottom plate (extracted), in parallel with the
-   unit's 1.96 fF. The dummies' plates add about 7 fF from the bank to vss.
+   unit's 1.96 fF. The bank extracted on its own also has 7.6 fF from the bank to vss, which by
+   the kit's extraction rules comes mostly from the edges of the dummies' plates and the plane.
 
 Gate contacts past the bar
    Each gate bar ended at the last finger, so its last contact stood outside the poly and the
