@@ -92,12 +92,4 @@ xs2_4_6 s2_4_6 t4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xc2_4_7 bank2 s2_4_7 cap_cmim w=1.15u l=1.15u
 xs2_4_7 s2_4_7 t4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* estimated wire loads
-cwctr ctr vss 2f
-cwbank1 bank1 vss 4f
-cwmiddle middle vss 1f
-cwctr2 ctr2 vss 2f
-cwbank2 bank2 vss 4f
-cwout out vss 3f
-
 .ends trim_delay

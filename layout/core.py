@@ -149,13 +149,22 @@ def ntap(cell, left, bottom, right, top):
 # Every transistor is a cell of its own with its fingers upright and its channel side up: a poly
 # gate bar over the active with its pad to the left, and a drain bar above that on metal2. Sources
 # run down to the rail. PMOS cells are placed mirrored, so their channel side faces down.
+#
+# The detector's fingers carry metal1 and metal2 over their whole length. Elsewhere a finger keeps
+# the PCell's metal1 alone where that carries its current, because drain and source metal side by
+# side at the 0.51 um finger pitch is most of a switch's output capacitance. Given the device's
+# average current, shared by its drain strips, each strip gets metal2 over the part of its length where metal1 would
+# carry more than M1_LIMIT: drains at the top, sources at the bottom. Where the two parts overlap,
+# the sources rise to metal3 through short metal2 pads instead.
 
 GATE_PAD = 700
 DRAIN_GAP = 690
+M1_LIMIT = 0.15
 
 
 class Transistor:
-    def __init__(self, name, spec, rail_gap, strip_top="metal2", drain_height=300, drain_pad=True, source_bar=False):
+    def __init__(self, name, spec, rail_gap, strip_top="metal2", drain_height=300, drain_pad=True, source_bar=False,
+                 current=None):
         kind = "nmos" if "nmos" in spec["model"] else "pmos"
         self.cell = layout.create_cell(name)
         body = pcell(kind, w=spec["w"], l=spec["l"], ng=spec.get("ng", "1"))
@@ -173,18 +182,10 @@ class Transistor:
         self.drains = centres[1::2]
         self.sources = centres[0::2]
 
-        # strips, sources to the rail and drains to the drain bar
-        for index, centre in enumerate(centres):
-            left, right = centre - 110, centre + 110
-            stack(self.cell, (left, 0, right, width), "metal1", strip_top, narrow=True)
-            if index % 2 == 0 and source_bar:
-                rectangle(self.cell, "metal2", left, -600, right, 0)
-            elif index % 2 == 0:
-                for metal in levels:
-                    rectangle(self.cell, metal, left, -rail_gap - 100, right, 0)
-            else:
-                for metal in levels[1:]:
-                    rectangle(self.cell, metal, left, width, right, self.top)
+        if current is None:
+            self.stacked_strips(centres, width, levels, rail_gap, source_bar)
+        else:
+            self.light_strips(centres, width, rail_gap, current / len(self.drains))
         for metal in levels[1:]:
             rectangle(self.cell, metal, self.drains[0] - 110, self.drain_bottom, self.drains[-1] + 110, self.top)
 
@@ -213,6 +214,55 @@ class Transistor:
         if drain_pad:
             stack(self.cell, (middle - 250, self.top - 300, middle + 250, self.top), "metal2", "metal4")
 
+    def stacked_strips(self, centres, width, levels, rail_gap, source_bar):
+        strip_top = levels[-1]
+        for index, centre in enumerate(centres):
+            left, right = centre - 110, centre + 110
+            stack(self.cell, (left, 0, right, width), "metal1", strip_top, narrow=True)
+            if index % 2 == 0 and source_bar:
+                rectangle(self.cell, "metal2", left, -600, right, 0)
+            elif index % 2 == 0:
+                for metal in levels:
+                    rectangle(self.cell, metal, left, -rail_gap - 100, right, 0)
+            else:
+                for metal in levels[1:]:
+                    rectangle(self.cell, metal, left, width, right, self.top)
+
+    def light_strips(self, centres, width, rail_gap, current):
+        fraction = max(0.0, 1 - M1_LIMIT / current) if current > 0 else 0.0
+        drain_low = max(0, min(5 * (round(width * (1 - fraction)) // 5), width - 400))
+        source_high = 5 * (round(width * fraction) // 5)
+        bottom = -rail_gap - 100
+        for centre in self.drains:
+            left, right = centre - 110, centre + 110
+            stack(self.cell, (left, drain_low, right, width), "metal1", "metal2", narrow=True)
+            rectangle(self.cell, "metal2", left, width, right, self.top)
+        for centre in self.sources:
+            left, right = centre - 110, centre + 110
+            rectangle(self.cell, "metal1", left, bottom, right, 0)
+            if source_high == 0:
+                continue
+            plain = min(source_high, drain_low - 400)
+            plain = plain if plain >= 400 else 0
+            if plain:
+                stack(self.cell, (left, 0, right, plain), "metal1", "metal2", narrow=True)
+            rectangle(self.cell, "metal2", left, bottom, right, plain)
+            if plain >= source_high:
+                continue
+
+            # metal2 pads beside the drains' metal2, joined by a metal3 strip
+            rectangle(self.cell, "metal3", left, bottom, right, source_high)
+            # metal1 between two pads carries what half the gap collects
+            pitch = max(1000, int(1.8 * width * M1_LIMIT / current))
+            count = -(-(source_high - plain) // pitch)
+            below = plain
+            for index in range(count):
+                top = plain + (source_high - plain) * (index + 1) // count // 5 * 5
+                low = max(top - 720, below + 210)
+                if low + 720 > width:
+                    break
+                stack(self.cell, (left, low, right, low + 720), "metal1", "metal3", narrow=True)
+                below = low + 720
 
 # Rows
 #
@@ -228,8 +278,9 @@ STUB = 300
 
 
 class Row:
-    def __init__(self, cell, left, right, n_gap=N_GAP, p_gap=P_GAP, rails=("vss", "vdd")):
+    def __init__(self, cell, left, right, n_gap=N_GAP, p_gap=P_GAP, rails=("vss", "vdd"), free_tracks=0):
         self.cell = cell
+        self.free_tracks = free_tracks
         self.left, self.right = left, right
         self.n_gap, self.p_gap = n_gap, p_gap
         self.rails = rails
@@ -316,7 +367,7 @@ class Row:
                 index += 1
             self.tracks[net] = index
             del waiting[net]
-        count = max(self.tracks.values()) + 1
+        count = max(self.tracks.values()) + 1 + self.free_tracks
         p_depth = max([p.top for _, _, p, _, _, _ in self.columns if p]
                       + [height for _, _, side, height in self.terminals if side == "p"])
         self.p_base = self.channel + TRACK_PITCH * count + 100 + p_depth
@@ -325,6 +376,7 @@ class Row:
             self.p_base = vdd_rail - self.p_gap
         spare = (self.p_base - p_depth - 100 - self.channel) // TRACK_PITCH - count
         self.track_y = {net: self.channel + 150 + TRACK_PITCH * (index + spare // 2) for net, index in self.tracks.items()}
+        self.free_y = [self.channel + 150 + TRACK_PITCH * (count - 1 - index + spare // 2) for index in range(self.free_tracks)]
         self.vdd_rail = self.p_base + self.p_gap
         self.top = self.vdd_rail + RAIL
         self.spans = spans
@@ -390,20 +442,26 @@ class Row:
                 x += 600
 
 
-# Trim bank
+# Trim banks
 #
-# Units sit on a 2.6 um grid, each over its own switch, with a ring of dummies whose plates are
-# shorted to the bank. Bits are spread over point-symmetric pairs of places so that each bit's
-# centroid is the array's centre. The switch gates reach their bit on metal3 lines along each row,
-# and the lines meet metal4 buses left of the array.
+# Each bank is one array of units in rows, each unit over its own switch. A row's top plates share
+# one TopMetal1 strip, 1.64 um wide so that it covers little of the bottom plates' margins, and the
+# strips meet in a spine at the right end. The dummies at the row ends lie under the strips with
+# their bottom plates shorted to the bank; the dummy rows above and below are tied to vss. Bits are
+# spread over point-symmetric pairs of places so that each bit's centroid is the array's centre.
+# The switch gates reach their bit on metal3 lines along each row, and the lines meet metal4 buses
+# left of the array.
 
-UNIT = 2600
-BIT_SLOTS = [300, 1300, 1800, 2300]
+UNIT_X = 2600
+UNIT_Y = 3300
+BIT_SLOTS = [300, 1300, 1800, 2300, 2800]
 BUS_PITCH = 600
+BANK_COLUMNS = 4
+END_GAP = 750
 
 
 def mim_length(spec):
-    """The kit's smallest MIM is 1.30 um2, above 1.14 um squared: lengthen by up to 1%, within LVS tolerance."""
+    """The kit's smallest MIM is 1.30 um2: lengthen a smaller unit by up to 1%, within LVS tolerance."""
     width, length = nanometres(spec["w"]), nanometres(spec["l"])
     if width * length >= 1300000:
         return spec["l"]
@@ -412,18 +470,18 @@ def mim_length(spec):
     return f"{longer / 1000}u"
 
 
-def bank_units():
+def bank_units(net):
     devices = CELLS["trim_delay"]["devices"]
     switches = {spec["nodes"][0]: spec for spec in devices.values() if "nmos" in spec["model"]}
     units = []
-    for name, spec in devices.items():
-        if spec["model"] == "cap_cmim" and spec["nodes"][0] == "bank":
+    for spec in devices.values():
+        if spec["model"] == "cap_cmim" and spec["nodes"][0] == net:
             switch = switches[spec["nodes"][1]]
             units.append((spec, switch, switch["nodes"][1]))
     return units
 
 
-def bank_pattern(units, columns=8):
+def bank_pattern(units, columns=BANK_COLUMNS):
     """Bit of each inner place, None for a dummy, by stride over point-symmetric pairs."""
     rows = -(-len(units) // columns)
     rows += rows % 2
@@ -451,28 +509,45 @@ def bank_pattern(units, columns=8):
     return grid
 
 
-def bank_cell():
-    cell = layout.create_cell("trim_bank")
-    units = bank_units()
+def bank_cell(net, bits):
+    """One bank's array; bits lists every bit of the trim code, so both banks have the same buses."""
+    cell = layout.create_cell(f"trim_{net}")
+    units = bank_units(net)
     grid = bank_pattern(units)
     rows, columns = len(grid) + 2, len(grid[0]) + 2
-    bits = sorted({bit for _, _, bit in units}, reverse=True)
     cap, switch, _ = units[0]
     unit = pcell("cmim", w=cap["w"], l=mim_length(cap))
     body = pcell("nmos", w=switch["w"], l=switch["l"], ng=switch.get("ng", "1"))
     width, length = nanometres(cap["w"]), nanometres(mim_length(cap))
-    offset = (5 * ((UNIT - width) // 10), 5 * ((UNIT - length) // 10))
+    offset = (5 * ((UNIT_X - width) // 10), 5 * ((UNIT_Y - length) // 10))
+    centre = (offset[0] + width // 2, offset[1] + length // 2)
+    plate = (offset[0] - 600, offset[1] - 600, offset[0] + width + 600, offset[1] + length + 600)
     buses = {bit: -1800 - BUS_PITCH * (len(bits) - 1 - index) for index, bit in enumerate(bits)}
+
+    def column_x(column):
+        """The end columns stand END_GAP further out, to keep the shorted dummies' plates off the units'."""
+        return column * UNIT_X + END_GAP * ((column > 0) + (column == columns - 1))
+
+    end = column_x(columns - 1)
+    right = end + UNIT_X
 
     for row in range(rows):
         for column in range(columns):
-            x, y = column * UNIT, row * UNIT
+            x, y = column_x(column), row * UNIT_Y
             cell.insert(db.CellInstArray(unit.cell_index(), db.Trans(x + offset[0], y + offset[1])))
-            inner = 0 < row < rows - 1 and 0 < column < columns - 1
-            bit = grid[row - 1][column - 1] if inner else None
+            if row in (0, rows - 1):
+                # vss dummy: plates joined through a TopVia1 beside the MIM, and down to the row's rail
+                below = row == 0
+                via_y = y + plate[1] + 100 if below else y + plate[3] - 520
+                rectangle(cell, "topvia1", x + centre[0] - 210, via_y, x + centre[0] + 210, via_y + 420)
+                stack(cell, (x + 1430, y + 620, x + 1930, y + 920), "metal1", "metal5")
+                rectangle(cell, "metal1", x + 1430, y + 100, x + 1930, y + 920)
+                continue
+            bit = grid[row - 1][column - 1] if 0 < column < columns - 1 else None
             if bit is None:
-                # dummy: bottom plate to the bank through the plane
-                rectangle(cell, "topvia1", x + 230, y + 230, x + 650, y + 650)
+                # dummy under the bank's strip, bottom plate shorted to it
+                via_x = x + plate[2] - 520 if column == columns - 1 else x + plate[0] + 100
+                rectangle(cell, "topvia1", via_x, y + centre[1] - 210, via_x + 420, y + centre[1] + 210)
                 continue
             cell.insert(db.CellInstArray(body.cell_index(), db.Trans(x + 600, y + 600)))
             rectangle(cell, "metal1", x + 670, y + 350, x + 830, y + 600)
@@ -487,51 +562,95 @@ def bank_cell():
             rectangle(cell, "metal1", x + 1180, y + 620, x + 1930, y + 920)
             stack(cell, (x + 1430, y + 620, x + 1930, y + 920), "metal1", "metal5")
 
-    # bit lines, buses, vss rails with ties and straps
-    right = columns * UNIT
+    # TopMetal1: the bank's strips and spine, the dummy rows' strips
+    strip = (centre[1] - 820, centre[1] + 820)
     for row in range(1, rows - 1):
-        y = row * UNIT
+        y = row * UNIT_Y
+        rectangle(cell, "topmetal1", plate[0] + 100 - 420, y + strip[0], end + plate[2] + 320, y + strip[1])
+    rectangle(cell, "topmetal1", end + centre[0] - 820, UNIT_Y + strip[0], end + plate[2] + 320, (rows - 2) * UNIT_Y + strip[1])
+    # the dummy rows' strips keep to the PCell's own TopMetal1 edge on the bank's side
+    for row, low, high in ((0, plate[1] + 100 - 420, offset[1] + length + 55), (rows - 1, offset[1] - 55, plate[3] - 100 + 420)):
+        y = row * UNIT_Y
+        rectangle(cell, "topmetal1", centre[0] - 820, y + low, end + centre[0] + 820, y + high)
+
+    # bit lines, buses, vss rails with ties and straps
+    for row in range(1, rows - 1):
+        y = row * UNIT_Y
         present = row_bits(grid[row - 1])
         for bit in present:
             slot = BIT_SLOTS[present.index(bit)]
             last = max(column for column in range(1, columns - 1) if grid[row - 1][column - 1] == bit)
-            rectangle(cell, "metal3", buses[bit] - 150, y + slot - 100, last * UNIT + 1200, y + slot + 100)
+            rectangle(cell, "metal3", buses[bit] - 150, y + slot - 100, column_x(last) + 1200, y + slot + 100)
             rectangle(cell, "metal3", buses[bit] - 150, y + slot - 150, buses[bit] + 150, y + slot + 150)
             cuts(cell, "via3", buses[bit] - 150, y + slot - 150, buses[bit] + 150, y + slot + 150, 50, 50)
+    for row in range(rows):
+        y = row * UNIT_Y
         rectangle(cell, "metal1", -1300, y + 100, right + 1300, y + 400)
         for left in (-1300, right + 500):
             ptap(cell, left + 50, y + 50, left + 750, y + 450)
             rectangle(cell, "metal1", left, y - 100, left + 800, y + 600)
             cuts(cell, "via1", left, y - 100, left + 800, y + 600, 50, 50)
     for left in (-1300, right + 500):
-        rectangle(cell, "metal2", left, UNIT - 100, left + 800, rows * UNIT)
-    for bit, x in buses.items():
-        rectangle(cell, "metal4", x - 150, 0, x + 150, rows * UNIT)
-    rectangle(cell, "topmetal1", -500, -500, right + 500, rows * UNIT + 500)
+        rectangle(cell, "metal2", left, -100, left + 800, rows * UNIT_Y)
+    for x in buses.values():
+        rectangle(cell, "metal4", x - 150, 0, x + 150, rows * UNIT_Y)
 
-    # riser to the bank track from the plate of the top left dummy
-    riser = 1680
-    stack(cell, (riser - 250, (rows - 1) * UNIT + 620, riser + 250, (rows - 1) * UNIT + 920), "metal4", "metal5")
-    rectangle(cell, "metal4", riser - 150, (rows - 1) * UNIT + 620, riser + 150, rows * UNIT)
-    return cell, riser, buses, rows * UNIT, right
+    # riser to the bank's track, from the top right dummy's plate carried out past the array
+    riser = end + plate[2] + 475
+    y = (rows - 2) * UNIT_Y
+    rectangle(cell, "metal5", end + plate[2] - 100, y + centre[1] - 300, riser + 250, y + centre[1] + 300)
+    stack(cell, (riser - 250, y + centre[1] - 300, riser + 250, y + centre[1] + 300), "metal4", "metal5")
+    rectangle(cell, "metal4", riser - 150, y + centre[1] - 300, riser + 150, rows * UNIT_Y)
+    return {"cell": cell, "riser": riser, "buses": buses, "height": rows * UNIT_Y, "width": right}
 
 
 def row_bits(row):
     return sorted({bit for bit in row if bit is not None}, reverse=True)
 
 
-# Branch: trim cell and output stage in one row over the trim bank
+# Branch: trim cell and output stage in one row over the trim banks
 #
 # The branch is drawn once, for B, and placed mirrored for A. Its inner end (x = 0) faces the
 # detector and holds a corridor of metal4 risers: the carrier input at 600 and, for A only, the
-# tie of t4 to vdd at 1200.
+# tie of t4 to vdd at 1200. Each bank lies under the vss rail with its riser straight under its
+# stage's bank track; the ctr2 track stretches so that the second bank clears the first.
+#
+# The output bus is TopMetal1 over the channel, fed by metal2 to metal5 over both switches' drain
+# bars, and a metal5 line over the channel's free top track takes out to the detector.
 
 COLUMN_GAP = 1200
 SWITCH_SHIFT = 1000
 SWITCH_BAR = 1000
 IN_RISER, TIE_RISER = 600, 1200
 BANK_GAP = 3000
-BANK_SHIFT = 5400
+BANK_SPACING = 1500
+BIT_PITCH = 600
+
+# Average currents for the finger metal: the switches' from the schematic at typical, the
+# drivers' from the gate charge they switch each cycle.
+SWITCH_CURRENT = 16.0
+GATE_CHARGE = 2.0
+OTHER_LOAD = 100
+SUPPLY = 1.2
+CARRIER = 2.45
+
+
+def switched_current(subcircuit, net):
+    """Average current in mA through a device whose drain is net."""
+    if (subcircuit, net) == ("output_stage", "out"):
+        return SWITCH_CURRENT
+    if (subcircuit, net) == ("trim_delay", "out"):
+        subcircuit, net = "output_stage", "in"
+    width = sum(nanometres(spec["w"]) / 1000 for spec in CELLS[subcircuit]["devices"].values()
+                if spec["model"].startswith("sg13_lv") and spec["nodes"][1] == net)
+    load = width * GATE_CHARGE if width else OTHER_LOAD
+    return load * SUPPLY * CARRIER / 1000
+
+
+def mirrored_span(bank):
+    """Left and right ends of a bank placed mirrored, relative to its riser."""
+    low = min(bank["buses"].values()) - 150
+    return bank["riser"] - (bank["width"] + 1300), bank["riser"] - low
 
 
 def branch_cell():
@@ -541,9 +660,11 @@ def branch_cell():
 
     def transistor(subcircuit, name, **options):
         spec = device(subcircuit, name)
-        return Transistor(f"{subcircuit}_{name[1:]}", spec, rail_gap=N_GAP if "nmos" in spec["model"] else P_GAP, **options)
+        nmos = "nmos" in spec["model"]
+        current = switched_current(subcircuit, spec["nodes"][0])
+        return Transistor(f"{subcircuit}_{name[1:]}", spec, rail_gap=N_GAP if nmos else P_GAP, current=current, **options)
 
-    row = Row(cell, 0, 0)
+    row = Row(cell, 0, 0, free_tracks=1)
     x = 2400
 
     def column(n, p, n_nets, p_nets, n_shift=0, gap=COLUMN_GAP):
@@ -554,32 +675,54 @@ def branch_cell():
         x += max(n.width + n_shift if n else 0, p.width if p else 0) + gap
         return left
 
-    # trim cell: driver, resistor, re-squaring inverter
+    def resistor(name):
+        """A flat rppd on the n side, then the lane where its bank's riser comes up."""
+        nonlocal x
+        spec = device(trim, name)
+        body = pcell("rppd", w=spec["w"], l=spec["l"], b="0")
+        length = nanometres(spec["l"])
+        heads = sorted(boxes(body, "metal1"))
+        bottom = RAIL + N_GAP + 300
+        left = x + length + 430 + 200
+        cell.insert(db.CellInstArray(body.cell_index(), db.Trans(db.Trans.R90, left, bottom + 180)))
+        for (x1, y1, x2, y2), net in zip(heads, spec["nodes"][1::-1]):
+            head = (left - y2, bottom + 180 + x1, left - y1, bottom + 180 + x2)
+            stack(cell, head, "metal1", "metal4")
+            row.terminal(net, (head[0] + head[2]) // 2, "n", head[3] - RAIL - N_GAP)
+        x = left + 430 + COLUMN_GAP
+        lane = x + 500
+        x += 1000 + COLUMN_GAP
+        return lane, spec["nodes"][1]
+
+    bits = sorted({spec["nodes"][1] for spec in CELLS[trim]["devices"].values()
+                   if "nmos" in spec["model"] and spec["nodes"][1].startswith("t")}, reverse=True)
+    banks = {}
+
+    # trim cell, first stage
     column(transistor(trim, "xna"), transistor(trim, "xpa"), ("in", "ctr"), ("in", "ctr"))
     centre_riser = x
     x += 1000
-    resistor = device(trim, "xr")
-    body = pcell("rppd", w=resistor["w"], l=resistor["l"], b="0")
-    length = nanometres(resistor["l"])
-    heads = sorted(boxes(body, "metal1"))
-    bottom = RAIL + N_GAP + 300
-    left = x + length + 430 + 200
-    cell.insert(db.CellInstArray(body.cell_index(), db.Trans(db.Trans.R90, left, bottom + 180)))
-    for (x1, y1, x2, y2), net in zip(heads, ("bank", "ctr")):
-        head = (left - y2, bottom + 180 + x1, left - y1, bottom + 180 + x2)
-        stack(cell, head, "metal1", "metal4")
-        row.terminal(net, (head[0] + head[2]) // 2, "n", head[3] - RAIL - N_GAP)
-    x = left + 430 + COLUMN_GAP
-    bank_riser = x + 500
-    x += 1000 + COLUMN_GAP
-    column(transistor(trim, "xnb"), transistor(trim, "xpb"), ("bank", "delayed"), ("bank", "delayed"))
+    lane, net = resistor("xr1")
+    banks[net] = (lane, bank_cell(net, bits))
+    column(transistor(trim, "xnm"), transistor(trim, "xpm"), ("bank1", "middle"), ("bank1", "middle"))
+
+    # second stage, its resistor far enough along that the second bank clears the first
+    column(transistor(trim, "xnb"), transistor(trim, "xpb"), ("middle", "ctr2"), ("middle", "ctr2"))
+    second = bank_cell("bank2", bits)
+    first_lane, first = banks["bank1"]
+    clear = first_lane + mirrored_span(first)[1] + BANK_SPACING - mirrored_span(second)[0]
+    length = nanometres(device(trim, "xr2")["l"])
+    x = max(x, clear - (length + 2 * 430 + 200 + COLUMN_GAP + 500))
+    lane, net = resistor("xr2")
+    banks[net] = (lane, second)
+    column(transistor(trim, "xno"), transistor(trim, "xpo"), ("bank2", "delayed"), ("bank2", "delayed"))
 
     # output stage
     column(transistor(stage, "xn1"), transistor(stage, "xp1"), ("delayed", "n1"), ("delayed", "n1"))
     column(transistor(stage, "xn2"), transistor(stage, "xp2"), ("n1", "n2"), ("n1", "n2"))
     column(transistor(stage, "xn3p"), transistor(stage, "xp3p"), ("n2", "gate_p"), ("n2", "gate_p"))
     column(transistor(stage, "xn3n"), transistor(stage, "xp3n"), ("n2", "gate_n"), ("n2", "gate_n"))
-    switch_n = transistor(stage, "xno", strip_top="metal3", drain_height=SWITCH_BAR, drain_pad=False)
+    switch_n = transistor(stage, "xno", drain_height=SWITCH_BAR, drain_pad=False)
     switch_p = transistor(stage, "xpo", drain_height=SWITCH_BAR, drain_pad=False)
     shift = SWITCH_SHIFT
     switch_x = column(switch_n, switch_p, ("gate_n", None), ("gate_p", None), n_shift=shift, gap=0)
@@ -590,42 +733,52 @@ def branch_cell():
     below = -(RAIL + N_GAP + 400)
     row.terminal("in", IN_RISER, "n", below)
     row.terminal("ctr", centre_riser, "n", below)
-    row.terminal("bank", bank_riser, "n", below)
-    row.reach("out", switch_x + shift + switch_n.drains[0] + 400)
-    row.reach("out", 0)
+    row.reserved = [(IN_RISER - 300, TIE_RISER + 300), (centre_riser - 300, centre_riser + 300)]
+    placed = {}
+    for net, (lane, bank) in banks.items():
+        row.terminal(net, lane, "n", below)
+        origin = lane + bank["riser"]
+        placed[net] = dict(bank, origin=origin, buses={bit: origin - value for bit, value in bank["buses"].items()})
+        row.reserved += [(lane - 300, lane + 300)]
+        row.reserved += [(x - 300, x + 300) for x in placed[net]["buses"].values()]
+    return row, lambda vdd_rail: finish_branch(cell, row, vdd_rail, switch_x, switch_n, switch_p, right, centre_riser, placed)
 
-    # the bank's buses rise into the vss rail in A, so no rail pad there
-    bank = bank_cell()
-    origin = centre_riser + BANK_SHIFT
-    row.reserved = [(IN_RISER - 300, TIE_RISER + 300), (centre_riser - 300, centre_riser + 300), (bank_riser - 300, bank_riser + 300)]
-    row.reserved += [(origin + x - 300, origin + x + 300) for x in bank[2].values()]
-    return row, lambda vdd_rail: finish_branch(cell, row, vdd_rail, switch_x + shift, switch_n, switch_p, right, centre_riser, bank_riser, bank)
 
-
-def finish_branch(cell, row, vdd_rail, switch_x, switch_n, switch_p, right, centre_riser, bank_riser, bank):
+def finish_branch(cell, row, vdd_rail, switch_x, switch_n, switch_p, right, centre_riser, banks):
     row.build(vdd_rail)
+    n_bar = (switch_x + SWITCH_SHIFT + switch_n.drains[0] - 110, row.n_base + switch_n.drain_bottom,
+             switch_x + SWITCH_SHIFT + switch_n.drains[-1] + 110, row.n_base + switch_n.top)
+    p_bar = (switch_x + switch_p.drains[0] - 110, row.p_base - switch_p.top,
+             switch_x + switch_p.drains[-1] + 110, row.p_base - switch_p.drain_bottom)
 
-    # output bus, from drain bar to drain bar and out to the edge
-    bus = (switch_x + switch_n.drains[0] - 110, row.n_base + switch_n.drain_bottom,
-           right, row.p_base - switch_p.drain_bottom)
-    stack(cell, bus, "metal2", "topmetal1")
-    rectangle(cell, "metal2", switch_x - SWITCH_SHIFT + switch_p.drains[0] - 110, bus[1], bus[2], bus[3])
+    # output bus: the drain bars up to metal5 and TopMetal1 over both, out to the edge
+    for bar in (n_bar, p_bar):
+        stack(cell, bar, "metal2", "metal5")
+        cuts(cell, "topvia1", *bar, 100, 100)
+    bus = (min(n_bar[0], p_bar[0]) - 330, n_bar[1] - 330, right, p_bar[3] + 330)
+    rectangle(cell, "topmetal1", *bus)
+    for bar in (n_bar, p_bar):
+        stack(cell, (bar[2], bar[1], right, bar[3]), "metal4", "metal5")
 
-    # trim bank below the vss rail, right of the centring riser, joined to its stub by a jog
-    bank, riser, buses, height, width = bank
-    origin = (centre_riser + BANK_SHIFT, -BANK_GAP - height)
-    cell.insert(db.CellInstArray(bank.cell_index(), db.Trans(*origin)))
-    jog = origin[1] + height + 1500
-    rectangle(cell, "metal4", bank_riser - 150, jog - 150, bank_riser + 150, -300)
-    rectangle(cell, "metal3", min(bank_riser, origin[0] + riser) - 150, jog - 150, max(bank_riser, origin[0] + riser) + 150, jog + 150)
-    for end in (bank_riser, origin[0] + riser):
-        cuts(cell, "via3", end - 150, jog - 150, end + 150, jog + 150, 50, 50)
-    rectangle(cell, "metal4", origin[0] + riser - 150, origin[1] + height - 100, origin[0] + riser + 150, jog + 150)
-    for strap in (-1300, width + 500):
-        rectangle(cell, "metal2", origin[0] + strap, origin[1] + height - 100, origin[0] + strap + 800, 300)
-    buses = {bit: origin[0] + value for bit, value in buses.items()}
-    return {"cell": cell, "row": row, "buses": buses, "bank_bottom": origin[1], "bank_top": origin[1] + height,
-            "centre_riser": centre_riser, "right": right, "bus": bus, "origin": origin}
+    # out to the corridor on metal5, over the free track
+    y = row.free_y[0]
+    rectangle(cell, "metal5", -250, y - 150, p_bar[0] + 300, y + 150)
+    rectangle(cell, "metal5", p_bar[0], y - 150, p_bar[0] + 300, p_bar[1] + 100)
+
+    # banks below the vss rail, mirrored so that each riser meets its lane
+    top = -BANK_GAP
+    placed = {}
+    for net, bank in banks.items():
+        origin = (bank["origin"], top - bank["height"])
+        cell.insert(db.CellInstArray(bank["cell"].cell_index(), db.Trans(db.Trans.M90, *origin)))
+        lane = origin[0] - bank["riser"]
+        rectangle(cell, "metal4", lane - 150, top - 100, lane + 150, -300)
+        for strap in (-1300, bank["width"] + 500):
+            rectangle(cell, "metal2", origin[0] - strap - 800, top - 100, origin[0] - strap, 300)
+        placed[net] = dict(bank, bottom=origin[1])
+    return {"cell": cell, "row": row, "banks": placed, "bank_top": top,
+            "bank_bottom": min(bank["bottom"] for bank in placed.values()),
+            "centre_riser": centre_riser, "right": right, "bus": bus}
 
 
 # Phase detector
@@ -920,57 +1073,86 @@ def core():
         if high - low > RAIL + 1200:
             stack(top, (left + 300, low + RAIL + 300, left + 1700, high - 300), "metal3", "topmetal1")
 
-    # out tracks of the branches onto the detector's a and b tracks
-    out_y = branch["row"].track_y["out"]
+    # out lines of the branches onto the detector's a and b tracks
+    out_y = branch["row"].free_y[0]
     for net, x in (("a", -half), ("b", half)):
         y = detector_row.track_y[net]
         rectangle(top, "metal4", x - 150, min(y, out_y) - 150, x + 150, max(y, out_y) + 150)
-        for level in (y, out_y):
-            cuts(top, "via3", x - 150, level - 150, x + 150, level + 150, 50, 50)
+        cuts(top, "via3", x - 150, y - 150, x + 150, y + 150, 50, 50)
+        cuts(top, "via4", x - 150, out_y - 150, x + 150, out_y + 150, 50, 50)
 
-    # A's trim tied to 10000: t0 to t3 up into the vss rail, t4 over to the corridor and up to vdd
     def a_side(x):
         return -half - x
 
-    for bit, x in branch["buses"].items():
-        x = a_side(x)
-        if bit == "t4":
-            jog = branch["bank_top"] + 700
-            rectangle(top, "metal3", x - 150, jog - 150, a_side(TIE_RISER) + 150, jog + 150)
-            for end in (x, a_side(TIE_RISER)):
-                cuts(top, "via3", end - 150, jog - 150, end + 150, jog + 150, 50, 50)
-            rectangle(top, "metal4", x - 150, branch["bank_top"] - 100, x + 150, jog + 150)
-            riser = a_side(TIE_RISER)
-            rectangle(top, "metal4", riser - 150, jog - 150, riser + 150, branch_rail + RAIL // 2 + 400)
-            stack(top, (riser - 150, branch_rail + RAIL // 2 - 400, riser + 150, branch_rail + RAIL // 2 + 400), "metal3", "metal4")
-        else:
-            rectangle(top, "metal4", x - 150, branch["bank_top"] - 100, x + 150, RAIL // 2 + 400)
-            stack(top, (x - 150, RAIL // 2 - 400, x + 150, RAIL // 2 + 400), "metal3", "metal4")
+    # A's trim tied to 10000: t0 to t3 up into the vss rail, t4 over to the corridor and up to vdd
+    banks = branch["banks"].values()
+    jog = branch["bank_top"] + 700
+    fours = [a_side(bank["buses"]["t4"]) for bank in banks]
+    riser = a_side(TIE_RISER)
+    rectangle(top, "metal3", min(fours) - 150, jog - 150, riser + 150, jog + 150)
+    for end in fours + [riser]:
+        cuts(top, "via3", end - 150, jog - 150, end + 150, jog + 150, 50, 50)
+    rectangle(top, "metal4", riser - 150, jog - 150, riser + 150, branch_rail + RAIL // 2 + 400)
+    stack(top, (riser - 150, branch_rail + RAIL // 2 - 400, riser + 150, branch_rail + RAIL // 2 + 400), "metal3", "metal4")
+    for bank in banks:
+        for bit, x in bank["buses"].items():
+            x = a_side(x)
+            if bit == "t4":
+                rectangle(top, "metal4", x - 150, branch["bank_top"] - 100, x + 150, jog + 150)
+            else:
+                rectangle(top, "metal4", x - 150, branch["bank_top"] - 100, x + 150, RAIL // 2 + 400)
+                stack(top, (x - 150, RAIL // 2 - 400, x + 150, RAIL // 2 + 400), "metal3", "metal4")
 
-    # B's centring cap under its bank, top plate up the centring riser, bottom plate to the bank's vss strap
+    # B's trim code: a metal3 line a bit under the banks joins their buses
+    first, *others = sorted(banks, key=lambda bank: bank["origin"])
+    lines = {}
+    for index, bit in enumerate(sorted(first["buses"])):
+        y = branch["bank_bottom"] - 1000 - BIT_PITCH * index
+        lines[bit] = y
+        ends = [half + bank["buses"][bit] for bank in banks]
+        rectangle(top, "metal3", min(ends) - 150, y - 150, max(ends) + 150, y + 150)
+        for bank in others:
+            x = half + bank["buses"][bit]
+            rectangle(top, "metal4", x - 150, y - 150, x + 150, bank["bottom"] + 100)
+        for x in ends:
+            cuts(top, "via3", x - 150, y - 150, x + 150, y + 150, 50, 50)
+
+    # centring cap under B's first bank, top plate up the centring riser, bottom plate to the
+    # bank's vss strap; A has the same cap as a dummy with its plates joined
     spec = device("core", "xcentre")
     width, length = nanometres(spec["w"]), nanometres(spec["l"])
-    riser = half + branch["centre_riser"]
-    mim = (riser + 1500, branch["bank_bottom"] - 2500 - length)
+    riser = branch["centre_riser"]
+    mim = (riser + 1500, min(lines.values()) - 1500 - length)
     cap = pcell("cmim", w=spec["w"], l=spec["l"])
-    top.insert(db.CellInstArray(cap.cell_index(), db.Trans(*mim)))
     plate_top = mim[1] + boxes(cap, "topmetal1")[0][3]
     island = plate_top - 820
-    rectangle(top, "topmetal1", riser - 730, island - 820, mim[0] + 1000, island + 820)
-    rectangle(top, "topvia1", riser - 210, island - 210, riser + 210, island + 210)
-    stack(top, (riser - 310, island - 310, riser + 310, island + 310), "metal4", "metal5")
-    rectangle(top, "metal4", riser - 150, island - 150, riser + 150, -400)
-    strap = half + branch["origin"][0] - 1300
-    stack(top, (strap, mim[1] + 1000, strap + 800, mim[1] + 1800), "metal2", "metal5")
-    rectangle(top, "metal2", strap, mim[1] + 1000, strap + 800, branch["bank_bottom"] + UNIT)
+    strap = first["origin"] - first["width"] - 1300
+    for side in ("a", "b"):
+        def place(x):
+            return half + x if side == "b" else a_side(x)
+
+        def box(left, bottom, right, top_):
+            xs = sorted((place(left), place(right)))
+            return (xs[0], bottom, xs[1], top_)
+
+        top.insert(db.CellInstArray(cap.cell_index(), db.Trans(min(place(mim[0]), place(mim[0] + width)), mim[1])))
+        rectangle(top, "topmetal1", *box(riser - 730, island - 820, mim[0] + 1000, island + 820))
+        rectangle(top, "topvia1", *box(riser - 210, island - 210, riser + 210, island + 210))
+        stack(top, box(riser - 310, island - 310, riser + 310, island + 310), "metal4", "metal5")
+        rectangle(top, "metal4", *box(riser - 150, island - 150, riser + 150, -400))
+        if side == "b":
+            stack(top, box(strap, mim[1] + 1000, strap + 800, mim[1] + 1800), "metal2", "metal5")
+            rectangle(top, "metal2", *box(strap, mim[1] + 1000, strap + 800, first["bottom"] + UNIT_Y))
+        else:
+            rectangle(top, "topvia1", *box(mim[0] - 500, island - 210, mim[0] - 80, island + 210))
     bottom = mim[1] - 2000
 
     # ports on the bottom edge: carriers and B's trim code
     for x, net in ((a_side(IN_RISER), "in_a"), (half + IN_RISER, "in_b")):
         rectangle(top, "metal4", x - 150, bottom, x + 150, -400)
         label(top, "metal4", net, x, bottom + 150)
-    for bit, x in branch["buses"].items():
-        rectangle(top, "metal4", half + x - 150, bottom, half + x + 150, branch["bank_bottom"] + 100)
+    for bit, x in first["buses"].items():
+        rectangle(top, "metal4", half + x - 150, bottom, half + x + 150, first["bottom"] + 100)
         label(top, "metal4", bit, half + x, bottom + 150)
 
     # supplies, outputs and the detector's decision
