@@ -635,13 +635,29 @@ SUPPLY = 1.2
 CARRIER = 2.45
 
 
-def switched_current(subcircuit, net):
-    """Average current in mA through a device whose drain is net."""
-    if (subcircuit, net) == ("output_stage", "out"):
+def flatten(subcircuit, nets):
+    """Transistors and passives under a subcircuit, keyed by their subcircuit and name, with the
+    nets named as nets maps the subcircuit's ports."""
+    found = {}
+    for name, spec in CELLS[subcircuit]["devices"].items():
+        mapped = [nets.get(node, node) for node in spec["nodes"]]
+        if spec["model"] in CELLS:
+            child = CELLS[spec["model"]]
+            found.update(flatten(spec["model"], dict(zip(child["ports"], mapped))))
+        else:
+            found[(subcircuit, name)] = dict(spec, nodes=mapped)
+    return found
+
+
+# the branch's devices with its own net names: the trim cell's out is delayed, the stage's in
+BRANCH = {**flatten("trim_delay", {"out": "delayed"}), **flatten("output_stage", {"in": "delayed"})}
+
+
+def switched_current(net):
+    """Average current in mA through a device of the branch whose drain is net."""
+    if net == "out":
         return SWITCH_CURRENT
-    if (subcircuit, net) == ("trim_delay", "out"):
-        subcircuit, net = "output_stage", "in"
-    width = sum(nanometres(spec["w"]) / 1000 for spec in CELLS[subcircuit]["devices"].values()
+    width = sum(nanometres(spec["w"]) / 1000 for spec in BRANCH.values()
                 if spec["model"].startswith("sg13_lv") and spec["nodes"][1] == net)
     load = width * GATE_CHARGE if width else OTHER_LOAD
     return load * SUPPLY * CARRIER / 1000
@@ -656,24 +672,26 @@ def mirrored_span(bank):
 def branch_cell():
     """Places the branch; returns its row and a function that draws it with the vdd rail at a given height."""
     cell = layout.create_cell("branch")
-    trim, stage = "trim_delay", "output_stage"
+    trim, drive, switch = "trim_delay", "output_drive", "output_switch"
 
     def transistor(subcircuit, name, **options):
-        spec = device(subcircuit, name)
+        spec = BRANCH[(subcircuit, name)]
         nmos = "nmos" in spec["model"]
-        current = switched_current(subcircuit, spec["nodes"][0])
+        current = switched_current(spec["nodes"][0])
         return Transistor(f"{subcircuit}_{name[1:]}", spec, rail_gap=N_GAP if nmos else P_GAP, current=current, **options)
 
     row = Row(cell, 0, 0, free_tracks=1)
     x = 2400
 
-    def column(n, p, n_nets, p_nets, n_shift=0, gap=COLUMN_GAP):
+    def column(subcircuit, n_name, p_name, gap=COLUMN_GAP):
+        """An inverter: NMOS and PMOS with their gates and drains on the same nets."""
         nonlocal x
+        n, p = transistor(subcircuit, n_name), transistor(subcircuit, p_name)
+        nets = tuple(BRANCH[(subcircuit, n_name)]["nodes"][1::-1])
+        assert nets == tuple(BRANCH[(subcircuit, p_name)]["nodes"][1::-1]), (n_name, p_name)
         x += GATE_PAD
-        row.place(x, n=n, p=p, n_nets=n_nets, p_nets=p_nets, n_shift=n_shift)
-        left = x
-        x += max(n.width + n_shift if n else 0, p.width if p else 0) + gap
-        return left
+        row.place(x, n=n, p=p, n_nets=nets, p_nets=nets)
+        x += max(n.width, p.width) + gap
 
     def resistor(name):
         """A flat rppd on the n side, then the lane where its bank's riser comes up."""
@@ -699,15 +717,15 @@ def branch_cell():
     banks = {}
 
     # trim cell, first stage
-    column(transistor(trim, "xna"), transistor(trim, "xpa"), ("in", "ctr"), ("in", "ctr"))
+    column(trim, "xna", "xpa")
     centre_riser = x
     x += 1000
     lane, net = resistor("xr1")
     banks[net] = (lane, bank_cell(net, bits))
-    column(transistor(trim, "xnm"), transistor(trim, "xpm"), ("bank1", "middle"), ("bank1", "middle"))
+    column(trim, "xnm", "xpm")
 
     # second stage, its resistor far enough along that the second bank clears the first
-    column(transistor(trim, "xnb"), transistor(trim, "xpb"), ("middle", "ctr2"), ("middle", "ctr2"))
+    column(trim, "xnb", "xpb")
     second = bank_cell("bank2", bits)
     first_lane, first = banks["bank1"]
     clear = first_lane + mirrored_span(first)[1] + BANK_SPACING - mirrored_span(second)[0]
@@ -715,17 +733,19 @@ def branch_cell():
     x = max(x, clear - (length + 2 * 430 + 200 + COLUMN_GAP + 500))
     lane, net = resistor("xr2")
     banks[net] = (lane, second)
-    column(transistor(trim, "xno"), transistor(trim, "xpo"), ("bank2", "delayed"), ("bank2", "delayed"))
+    column(trim, "xno", "xpo")
 
-    # output stage
-    column(transistor(stage, "xn1"), transistor(stage, "xp1"), ("delayed", "n1"), ("delayed", "n1"))
-    column(transistor(stage, "xn2"), transistor(stage, "xp2"), ("n1", "n2"), ("n1", "n2"))
-    column(transistor(stage, "xn3p"), transistor(stage, "xp3p"), ("n2", "gate_p"), ("n2", "gate_p"))
-    column(transistor(stage, "xn3n"), transistor(stage, "xp3n"), ("n2", "gate_n"), ("n2", "gate_n"))
-    switch_n = transistor(stage, "xno", drain_height=SWITCH_BAR, drain_pad=False)
-    switch_p = transistor(stage, "xpo", drain_height=SWITCH_BAR, drain_pad=False)
+    # output stage: the drive chain, then the switches with their gate pads apart
+    for n_name, p_name in (("xn1", "xp1"), ("xn2", "xp2"), ("xn3n", "xp3n"), ("xn3p", "xp3p"),
+                           ("xnln", "xpln"), ("xnlp", "xplp")):
+        column(drive, n_name, p_name)
+    switch_n = transistor(switch, "xno", drain_height=SWITCH_BAR, drain_pad=False)
+    switch_p = transistor(switch, "xpo", drain_height=SWITCH_BAR, drain_pad=False)
     shift = SWITCH_SHIFT
-    switch_x = column(switch_n, switch_p, ("gate_n", None), ("gate_p", None), n_shift=shift, gap=0)
+    x += GATE_PAD
+    switch_x = x
+    row.place(x, n=switch_n, p=switch_p, n_nets=("gate_n", None), p_nets=("gate_p", None), n_shift=shift)
+    x += max(switch_n.width + shift, switch_p.width)
     right = x + 3000
     row.right = right
 
