@@ -456,8 +456,7 @@ UNIT_X = 2600
 UNIT_Y = 3300
 BIT_SLOTS = [300, 1300, 1800, 2300, 2800]
 BUS_PITCH = 600
-BANK_COLUMNS = 4
-END_GAP = 750
+END_GAP = 1500
 
 
 def mim_length(spec):
@@ -481,39 +480,80 @@ def bank_units(net):
     return units
 
 
-def bank_pattern(units, columns=BANK_COLUMNS):
-    """Bit of each inner place, None for a dummy, by stride over point-symmetric pairs."""
-    rows = -(-len(units) // columns)
-    rows += rows % 2
+def bank_shape(count):
+    """Rows and columns of a bank: full rows of four or five where they fit, else rows of four and dummies."""
+    for columns in (4, 5):
+        if count % columns == 0:
+            return count // columns, columns
+    return -(-count // 4), 4
+
+
+def spread(counts):
+    """Each item as often as counts says, interleaved evenly."""
+    length = sum(counts.values())
+    order, given = [], {item: 0 for item in counts}
+    for step in range(length):
+        item = max((item for item in counts if given[item] < counts[item]),
+                   key=lambda item: (counts[item] * (step + 1) / length - given[item], counts[item], str(item)))
+        given[item] += 1
+        order.append(item)
+    return order
+
+
+def bank_pattern(units, larger_first):
+    """Bit of each place, None for a dummy.
+
+    Places go in point-symmetric pairs, so that each bit's centroid is the array's centre. The
+    units in the end columns sit next to the shorted dummies and couple a little more to the bank,
+    so each bit gets its share of end-column pairs. A tie goes to the larger bit if larger_first,
+    else to the smaller, so that two banks drawn with opposite ties even out."""
+    rows, columns = bank_shape(len(units))
     counts = {}
     for _, _, bit in units:
         counts[bit] = counts.get(bit, 0) + 1
-    tokens = {bit: count // 2 for bit, count in counts.items()}
-    odd = [bit for bit, count in counts.items() if count % 2]
-    pairs = rows * columns // 2
-    odd += [None] * (2 * (pairs - sum(tokens.values())) - len(odd))
-    halves = list(zip(odd[0::2], odd[1::2]))
-    order, given = [], {bit: 0 for bit in tokens}
-    for step in range(pairs - len(halves)):
-        bit = max((bit for bit in tokens if given[bit] < tokens[bit]),
-                  key=lambda bit: (tokens[bit] * (step + 1) / (pairs - len(halves)) - given[bit], tokens[bit]))
-        given[bit] += 1
-        order.append((bit, bit))
-    middle = len(order) // 2
-    order[middle:middle] = halves
+
+    def mirror(place):
+        return rows - 1 - place[0], columns - 1 - place[1]
+
+    places = [(row, column) for row in range(rows) for column in range(columns)]
+    firsts = [place for place in places if place < mirror(place)]
+    centre = [place for place in places if place == mirror(place)]
     grid = [[None] * columns for _ in range(rows)]
-    places = [(row, column) for row in range(rows // 2) for column in range(columns)]
-    for (row, column), (first, second) in zip(places, order):
-        grid[row][column] = first
-        grid[rows - 1 - row][columns - 1 - column] = second
+
+    # odd units: the smallest to the centre if there is one, the rest in mixed pairs
+    odd = sorted((bit for bit, count in counts.items() if count % 2), reverse=True)
+    if centre:
+        grid[centre[0][0]][centre[0][1]] = odd.pop()
+    odd += [None] * (2 * len(firsts) - sum(count // 2 * 2 for count in counts.values()) - len(odd))
+    items = {bit: count // 2 for bit, count in counts.items() if count >= 2}
+    items.update({half: 1 for half in zip(odd[0::2], odd[1::2])})
+
+    def size(item):
+        return max(bit for bit in (item if isinstance(item, tuple) else (item,)) if bit is not None)
+
+    ends = [place for place in firsts if place[1] in (0, columns - 1)]
+    share = {item: tokens * len(ends) / len(firsts) for item, tokens in items.items()}
+    on_end = {item: int(value) for item, value in share.items()}
+    ranked = sorted(items, key=lambda item: (share[item] - on_end[item], size(item) if larger_first else -int(size(item)[1:])),
+                    reverse=True)
+    for item in ranked[:len(ends) - sum(on_end.values())]:
+        on_end[item] += 1
+
+    inner = [place for place in firsts if place not in ends]
+    for group, counts_in in ((ends, on_end), (inner, {item: items[item] - on_end[item] for item in items})):
+        for place, item in zip(group, spread({item: count for item, count in counts_in.items() if count})):
+            first, second = item if isinstance(item, tuple) else (item, item)
+            grid[place[0]][place[1]] = first
+            other = mirror(place)
+            grid[other[0]][other[1]] = second
     return grid
 
 
-def bank_cell(net, bits):
+def bank_cell(net, bits, larger_first):
     """One bank's array; bits lists every bit of the trim code, so both banks have the same buses."""
     cell = layout.create_cell(f"trim_{net}")
     units = bank_units(net)
-    grid = bank_pattern(units)
+    grid = bank_pattern(units, larger_first)
     rows, columns = len(grid) + 2, len(grid[0]) + 2
     cap, switch, _ = units[0]
     unit = pcell("cmim", w=cap["w"], l=mim_length(cap))
@@ -721,12 +761,12 @@ def branch_cell():
     centre_riser = x
     x += 1000
     lane, net = resistor("xr1")
-    banks[net] = (lane, bank_cell(net, bits))
+    banks[net] = (lane, bank_cell(net, bits, larger_first=True))
     column(trim, "xnm", "xpm")
 
     # second stage, its resistor far enough along that the second bank clears the first
     column(trim, "xnb", "xpb")
-    second = bank_cell("bank2", bits)
+    second = bank_cell("bank2", bits, larger_first=False)
     first_lane, first = banks["bank1"]
     clear = first_lane + mirrored_span(first)[1] + BANK_SPACING - mirrored_span(second)[0]
     length = nanometres(device(trim, "xr2")["l"])
