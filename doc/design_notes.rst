@@ -211,12 +211,25 @@ draws doc/core_layout.png.
 Branch B is drawn once and placed mirrored for A, so the two trim cells, output stages and routes
 to out_a and out_b are mirror images about the core's centre line. A branch is one row: NMOS on
 the vss rail at the bottom, mirrored PMOS under the vdd rail at the top, and between them a
-channel of metal3 tracks, one a net, joined to the gate pads and drain bars by metal4 stubs. The
-trim cell's driver, resistor and re-squaring inverter come first from the centre, then the
-output stage's drivers and switches, and the output bus runs out to the core's edge. The trim
-bank sits under the row as one array of units on a 2.6 µm grid, each unit over its own switch,
-inside a ring of dummies. Each bit takes point-symmetric pairs of places, so its centroid is the
-array's centre.
+channel of metal3 tracks, one a net, joined to the gate pads and drain bars by metal4 stubs. From
+the centre out come the trim cell's two stages (driver, rppd and inverter each), the output
+stage's six inverters and the switches. The output bus is TopMetal1 over the channel beside the
+switches. It is fed by metal2 to metal5 stacks along both switches' drain bars and runs out to
+the core's edge. out reaches the detector on a metal5 line over the channel's top track, which
+is kept free, so that no metal3 track runs under it.
+
+Each trim stage has its own bank under the vss rail, with the bank's riser straight below the
+stage's bank track. The ctr2 track is stretched so that the second bank clears the first. B's
+centring cap sits under the first bank. A has the same cap at the mirrored place as a dummy with
+both plates on centre_a, which LVS drops.
+
+A bank is one array of units at a 2.6 by 3.3 µm pitch, each unit over its own switch. The top
+plates of a row share one TopMetal1 strip of the minimum width (1.64 µm), and the strips meet in
+a spine next to the riser. Each row ends in a dummy under the strip with its bottom plate shorted
+to the bank, and the dummy rows above and below are tied to vss. The first bank is four rows of
+four and the second three rows of five, so neither has a dummy among its units. Each bit takes
+point-symmetric pairs of places, so its centroid is the array's centre, and each bit also gets
+its share of the end columns (see the notes below).
 
 The phase detector is a row of the same kind between the branches, on the same vss rail, with
 A's side on the left. Its input pair is split into halves in an A B B A array with the tail in
@@ -227,44 +240,125 @@ than a branch's, so the branches' vdd rails step up to it at its ends.
 
 The output and supply wiring uses the kit's DC current limits (from its technology LEF): 1 mA/µm
 on Metal1, 2 mA/µm on Metal2 to Metal5, 15 mA/µm on TopMetal1, 0.4 mA a via and 1.4 mA a
-TopVia1.
+TopVia1. Outside the detector a finger keeps the PCell's 0.16 µm metal1 alone wherever that
+carries its current (0.15 mA). The script takes each device's average current from the branch's
+flattened netlist: 16 mA for each switch, which is the NMOS switch's average in core_power at
+typical (schematic), and for a driver the charge of the gates it drives, at 2 fF per µm of gate
+width, 1.2 V and 2.45 GHz. A drain strip gets metal2 over the top of its length where metal1
+alone would carry more, and a source strip over the bottom. Where the two would overlap, as in
+the NMOS switch, the sources rise to metal3 through short metal2 pads instead, so that no drain
+and source metal2 run side by side.
 
-======================== ============================================= ===================
-Wiring                   Metal                                         Width
-======================== ============================================= ===================
-output bus               Metal2 to Metal5 and TopMetal1                4.0 µm, 62 µm long
-vdd and vss rails        Metal1 to Metal3, and TopMetal1                2.4 µm
-NMOS switch fingers      Metal1 to Metal3 over each source and drain   0.22 µm each
-PMOS switch fingers      Metal1 and Metal2                             0.22 µm each
-======================== ============================================= ===================
+==================== ============================================== =====================
+Wiring               Metal                                          Width
+==================== ============================================== =====================
+output bus           TopMetal1, on metal2 to metal5 drain bars       4.66 µm, 69 µm long
+vdd and vss rails    Metal1 to Metal3, and TopMetal1                 2.4 µm
+NMOS switch fingers  Metal1, with metal2 on 71% of each drain and    0.22 µm each
+                     metal3 on 71% of each source
+PMOS switch fingers  Metal1, with metal2 on 39% of each drain and    0.22 µm each
+                     of each source
+==================== ============================================== =====================
 
-The bus's TopMetal1 alone carries 60 mA. A branch's average supply current is about 22 mA, so an
-NMOS drain finger carries about 0.8 mA and a PMOS one about 0.4 mA, within the three and two
-layers above.
+The bus's TopMetal1 alone carries 70 mA and each rail about 48 mA. A switch averages 16 mA, so a
+drain strip carries about 0.52 mA in the NMOS and 0.25 mA in the PMOS.
 
-============ =========== =========================================
+============ =========== ==============================================
 Port         Metal       Place
-============ =========== =========================================
+============ =========== ==============================================
 vss, vdd     TopMetal1   the rails across the core
 out_a, out_b TopMetal1   ends of the output buses, left and right
 in_a, in_b   Metal4      bottom edge, either side of the centre
-t0 to t4     Metal4      bottom edge, under B's trim bank
+t0 to t4     Metal4      bottom edge, under B's first trim bank
 early        Metal3      the detector's early track
-============ =========== =========================================
+============ =========== ==============================================
+
+The wiring of each net, extracted from the drawn core (``signoff extract``, every coupling of the
+net counted), against the estimate the schematic carried:
+
+================== ============ ==========================================
+Net                Extracted    Estimate
+================== ============ ==========================================
+out_a, out_b       189 fF       110 fF (50 in the stage, 60 in the combiner)
+gate_p             86 fF        40 fF
+gate_n             46 fF        25 fF
+drive_p            35 fF        12 fF
+drive_n            20 fF        8 fF
+b                  23 fF        6 fF
+a                  7.7 fF       4 fF
+delayed            6.6 fF       3 fF
+bank1              16.9 fF      4 fF
+bank2              16.1 fF      4 fF
+centre_a           13.7 fF      2 fF
+centre_b           12.9 fF      2 fF
+ctr2               9.6 fF       2 fF
+middle             9.0 fF       1 fF
+================== ============ ==========================================
+
+Of each bank's wiring, 4.1 fF (bank1) and 3.6 fF (bank2) couple to the units' own bottom plates,
+0.19 fF for a unit inside the array and 0.32 fF for one in an end column, and about 9 fF is to
+vss. The two branches' figures agree within 0.9 fF.
 
 Trim unit under the smallest MIM
-   The trim cell's units are 1.14 × 1.14 µm, 1.2996 µm², under the kit's 1.30 µm² (MIM.f). They
-   are drawn 1.14 × 1.145 µm, which LVS accepts within its 1% tolerance, and the extracted
-   netlist carries the drawn size. The schematic should move to 1.15 µm.
+   The trim cell's units were 1.14 × 1.14 µm, 1.2996 µm², under the kit's 1.30 µm² (MIM.f), and
+   were drawn 1.14 × 1.145 µm, which LVS accepts within its 1% tolerance. The schematic has since
+   moved to 1.15 µm, and the units are drawn at their size.
 
 TopMetal1 too narrow over a unit
    A unit's own TopMetal1 is 1.26 µm wide, under the 1.64 µm minimum (TM1.a), and at a 2.6 µm
-   pitch two units' TopMetal1 cannot keep 1.64 µm apart either. The bank's top plates are
-   therefore one TopMetal1 plane, and each dummy's bottom plate is shorted to it through a
-   TopVia1, so that LVS drops the dummies. The plane covers each unit's metal5 margin, which adds
-   about 1.1 fF from the bank to every unit's bottom plate (extracted), in parallel with the
-   unit's 1.96 fF. The bank extracted on its own also has 7.6 fF from the bank to vss, which by
-   the kit's extraction rules comes mostly from the edges of the dummies' plates and the plane.
+   pitch two units' TopMetal1 cannot keep 1.64 µm apart either. The first drawing joined the top
+   plates with one TopMetal1 plane, which covered every unit's metal5 margin and added about
+   1.1 fF from the bank to each unit's bottom plate, in parallel with the unit's 1.98 fF. The
+   rows now have a strip each, 1.64 µm wide and 3.3 µm apart, which adds 0.19 fF to a unit.
+
+Bank node loaded by its dummies
+   In the first drawing the bank node extracted about 35 fF against 5 fF estimated. Besides the
+   plane, every dummy of the ring had its bottom plate shorted to the bank, and each such plate
+   adds about 0.3 fF of metal5 to substrate. Only the row ends' dummies are on the bank now, and
+   the dummy rows are on vss. A bank node extracts 16 to 17 fF, and the trim cell has two of them.
+
+Shorted dummies weight the end columns
+   A shorted dummy plate beside a unit at the 2.6 µm pitch added 0.46 fF to that unit. With the
+   end dummies 0.75 µm further out it still added 0.15 fF, and the first pattern put t0, t1 and
+   t2 in end columns and no t3, so that t3 came to 7.5 LSB and the step into 01000 to 0.48 LSB
+   (capacitance, extracted). The end dummies now stand 1.5 µm out, which leaves 0.13 fF, and each
+   bit takes its share of end-column pairs. The single pair of t2 goes to the end columns in the
+   first bank and inside in the second. The bits now weigh 1, 2.00, 4.09, 8.15 and 16.34 times
+   t0, so each major step is about 1.1 LSB.
+
+Dummy among the units
+   Fifteen units in rows of four left one place for a shorted dummy, which added 0.46 fF to the
+   unit beside it. The second bank is now three rows of five.
+
+Switch fingers stacked
+   The first drawing stacked metal1 to metal3 over every NMOS finger and metal1 and metal2 over
+   every PMOS one. Drain and source metal side by side at the 0.29 µm gaps of the 0.51 µm finger
+   pitch gave each output node about 360 fF of wiring (extracted, 280/590 µm switches). The
+   fingers now keep bare metal1 wherever it carries the current, as described above. One version
+   of the script gave every strip the whole device's current, so that all fingers were stacked
+   again and out extracted 279 fF. With the current shared out, out extracts 189 fF with the
+   310/650 µm switches. The same drawing with bare metal1 on every finger, which would break the
+   current limits, extracts 167 fF, so the PCell's own metal1 beside the poly and the next finger
+   is most of it, and 150 fF cannot be reached without fewer or shorter fingers. About 21 fF of
+   the 189 fF couples to gate_p and gate_n, and about 12 fF is the detector's input wiring.
+
+Gate nets mostly in the fingers
+   The same metal1 beside each poly finger is most of the gate nets' wiring. The NMOS switch on
+   its own extracts 21 fF on its gate, and the metal2 of the drivers' drains, the gate bars and
+   the tracks add the rest. The last inverters sit next to the switches, gate_p's nearest.
+
+Source pads too close
+   A source's first metal2 pad began less than 0.21 µm above its plain metal2, which gave via
+   arrays 0.11 µm apart (V1.b, V2.b), 0.1 µm notches in the widened metal1 (M1.b) and 0.16 µm
+   metal2 gaps (M2.b). The pads now start at least 0.21 µm clear.
+
+TopVia1 at the bus's ends
+   The drain bars' TopVia1s stood 0.1 µm inside the ends of the TopMetal1 bus (TV1.d, 0.42 µm).
+   The bus now runs 0.33 µm past the bars.
+
+Out line on its via
+   The metal5 line from out to the detector ended on its via4 at the corridor (M5.c1). It now
+   runs 0.25 µm past.
 
 Gate contacts past the bar
    Each gate bar ended at the last finger, so its last contact stood outside the poly and the
@@ -277,9 +371,9 @@ Small metal islands
 
 Via arrays laid over each other
    The switches' drain pads put their via arrays inside those of the output bus, which gave
-   merged vias (V2.a, V3.b). The switches have no drain pad, and the out track joins the bus.
-   The same happened where the vdd rail's pads met the passive block's vdd tie and the steps
-   between the rails, and the rails now leave a gap wherever a stub crosses them.
+   merged vias (V2.a, V3.b). The switches have no drain pad. The same happened where the vdd
+   rail's pads met the passive block's vdd tie and the steps between the rails, and the rails now
+   leave a gap wherever a stub crosses them.
 
 Vias off the grid
    Centred via arrays fell between grid points (via1_drw_Offgrid and the like). Arrays now sit on
@@ -291,32 +385,24 @@ Well ties and implant
    ties are 0.7 × 0.4 µm.
 
 TopVia1 at the plane's edge
-   The ring dummies had their TopVia1 0.23 µm from the plane's edge (TV1.d, 0.42 µm). The plane
-   now runs 0.5 µm past the array.
+   The dummies had their TopVia1 0.23 µm from the edge of the first drawing's plane (TV1.d,
+   0.42 µm). The strips and the dummy rows' TopMetal1 now run 0.42 µm past every TopVia1.
 
 Tabs to the larger caps
    On MIMs above a few µm the PCell draws TopMetal1 0.36 to 0.55 µm inside the MIM's edge, so a
    tab that stopped 0.2 µm inside left a gap or a narrow step (TM1.a, TM1.b). The tabs now reach
-   into the plate by a length read from the PCell. B's centring cap also came 1.44 µm from the
-   bank's plane (TM1.b) and moved 0.5 µm down.
+   into the plate by a length read from the PCell.
 
 Outputs shorted to vdd
    LVS found out_a, out_b and vdd shorted. The detector's vdd rail had put a via stack on the
    metal4 risers that take a and b up to the filters, and rail pads now skip every stub that
    crosses a rail.
 
-Extracted core loses power at the slow corners
-   The core_power bench on the extracted core gives 12.68 dBm at typical, 5.75 dBm at slow_hot,
-   1.19 dBm at slow_cold and 13.63 dBm at fast_cold, against 9.72 and 9.60 dBm at slow_hot and
-   slow_cold from the schematic with estimated wire loads. In the first drawn version, at
-   slow_cold, B's switch gates rose only to 0.55 to 0.59 V. delayed_b came out with about 56%
-   duty, and the driver chain narrowed n2's low phase to about 80 ps. The wiring on the bank and
-   centring nodes is most of it (about 35 and 15 fF extracted, against 5 and 2 fF estimated).
-   With those capacitors deleted from the extracted netlist the same slow_cold run gave 7.98 dBm
-   instead of 0.95 dBm, while deleting the gate chain's gave 5.78 dBm and the output nodes'
-   1.85 dBm. The output nodes carried about 450 fF of wiring (extracted), most of it between the
-   stacked source and drain fingers of the switches, against 110 fF estimated. Metal2 as the top
-   of the PMOS fingers took this to about 360 fF. With that, and the branch rows back at their own
-   height (they had been stretched to the detector's, with a 9.9 µm output bus), the bench gave
-   the figures above. This is open. The trim cell and the output stage need sizing against the
-   extracted loads, and the combiner's legs against the larger node capacitance.
+Extracted core at the slow corners
+   The first drawn core gave 12.68 dBm at typical, 5.75 dBm at slow_hot, 1.19 dBm at slow_cold
+   and 13.63 dBm at fast_cold in core_power (extracted), against 9.72 and 9.60 dBm at slow_hot
+   and slow_cold from the schematic. At slow_cold B's switch gates rose only to 0.55 to 0.59 V,
+   and deleting the bank and centring nodes' wiring from the extracted netlist alone brought that
+   run to 7.98 dBm. With the cuts above and the output stage's four-stage drive, the extracted
+   core gives 13.10 dBm at typical, 11.24 dBm at slow_hot, 11.63 dBm at slow_cold and 13.80 dBm at
+   fast_cold in core_power (extracted, trim at 10000), against 11 dBm.
