@@ -152,10 +152,10 @@ def ntap(cell, left, bottom, right, top):
 #
 # The detector's fingers carry metal1 and metal2 over their whole length. Elsewhere a finger keeps
 # the PCell's metal1 alone where that carries its current, because drain and source metal side by
-# side at the 0.51 um finger pitch is most of a switch's output capacitance. Given the device's
-# average current, shared by its drain strips, each strip gets metal2 over the part of its length where metal1 would
-# carry more than M1_LIMIT: drains at the top, sources at the bottom. Where the two parts overlap,
-# the sources rise to metal3 through short metal2 pads instead.
+# side at the 0.51 um finger pitch is most of a switch's output capacitance. The device's average
+# current is shared by its drain strips, and each strip gets metal2 over the part of its length
+# where metal1 would carry more than M1_LIMIT, drains at the top and sources at the bottom. Where
+# the two parts overlap, the sources rise to metal3 through short metal2 pads instead.
 
 GATE_PAD = 700
 DRAIN_GAP = 690
@@ -447,10 +447,9 @@ class Row:
 # Each bank is one array of units in rows, each unit over its own switch. A row's top plates share
 # one TopMetal1 strip, 1.64 um wide so that it covers little of the bottom plates' margins, and the
 # strips meet in a spine at the right end. The dummies at the row ends lie under the strips with
-# their bottom plates shorted to the bank; the dummy rows above and below are tied to vss. Bits are
-# spread over point-symmetric pairs of places so that each bit's centroid is the array's centre.
-# The switch gates reach their bit on metal3 lines along each row, and the lines meet metal4 buses
-# left of the array.
+# their bottom plates shorted to the bank, and the dummy rows above and below are tied to vss. The
+# switch gates reach their bit on metal3 lines along each row, and the lines meet metal4 buses
+# left of the array. The cell is placed mirrored, with its riser on the left.
 
 UNIT_X = 2600
 UNIT_Y = 3300
@@ -653,7 +652,7 @@ def row_bits(row):
 # The branch is drawn once, for B, and placed mirrored for A. Its inner end (x = 0) faces the
 # detector and holds a corridor of metal4 risers: the carrier input at 600 and, for A only, the
 # tie of t4 to vdd at 1200. Each bank lies under the vss rail with its riser straight under its
-# stage's bank track; the ctr2 track stretches so that the second bank clears the first.
+# stage's bank track. The ctr2 track stretches so that the second bank clears the first.
 #
 # The output bus is TopMetal1 over the channel, fed by metal2 to metal5 over both switches' drain
 # bars, and a metal5 line over the channel's free top track takes out to the detector.
@@ -1177,8 +1176,8 @@ def core():
         for x in ends:
             cuts(top, "via3", x - 150, y - 150, x + 150, y + 150, 50, 50)
 
-    # centring cap under B's first bank, top plate up the centring riser, bottom plate to the
-    # bank's vss strap; A has the same cap as a dummy with its plates joined
+    # Centring cap under B's first bank, top plate up the centring riser and bottom plate to the
+    # bank's vss strap. A has the same cap as a dummy with its plates joined, which LVS drops.
     spec = device("core", "xcentre")
     width, length = nanometres(spec["w"]), nanometres(spec["l"])
     riser = branch["centre_riser"]
