@@ -321,15 +321,15 @@ a                  7.7 fF       4 fF
 delayed            6.6 fF       3 fF
 bank1              16.9 fF      4 fF
 bank2              16.1 fF      4 fF
-centre_a           13.7 fF      2 fF
-centre_b           12.9 fF      2 fF
+centre_a           14.1 fF      2 fF
+centre_b           13.2 fF      2 fF
 ctr2               9.6 fF       2 fF
 middle             9.0 fF       1 fF
 ================== ============ ==========================================
 
 Of each bank's wiring, 4.1 fF (bank1) and 3.6 fF (bank2) couple to the units' own bottom plates,
 0.19 fF for a unit inside the array and 0.32 fF for one in an end column, and about 9 fF is to
-vss. The two branches' figures agree within 0.9 fF.
+vss. The two branches' figures agree within 1 fF.
 
 Trim unit under the smallest MIM
    The trim cell's units were 1.14 × 1.14 µm, 1.2996 µm², under the kit's 1.30 µm² (MIM.f), and
@@ -436,5 +436,5 @@ Extracted core at the slow corners
    and slow_cold from the schematic. At slow_cold B's switch gates rose only to 0.55 to 0.59 V,
    and deleting the bank and centring nodes' wiring from the extracted netlist alone brought that
    run to 7.98 dBm. With the cuts above and the output stage's four-stage drive, the extracted
-   core gives 13.10 dBm at typical, 11.24 dBm at slow_hot, 11.63 dBm at slow_cold and 13.80 dBm at
+   core gives 13.10 dBm at typical, 11.26 dBm at slow_hot, 11.66 dBm at slow_cold and 13.80 dBm at
    fast_cold in core_power (extracted, trim at 10000), against 11 dBm.
