@@ -17,10 +17,4 @@ xcentre centre_b vss cap_cmim w=8.15u l=8.15u
 
 xdetector out_a out_b early vdd vss phase_detector
 
-* wire loads
-cw_delayed_a delayed_a vss 3f
-cw_delayed_b delayed_b vss 3f
-cw_out_a out_a vss 60f
-cw_out_b out_b vss 60f
-cw_early early vss 5f
 .ends core

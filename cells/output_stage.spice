@@ -30,19 +30,10 @@ xpln gate_n drive_n vdd vdd sg13_lv_pmos w=77.6u l=0.13u ng=16
 xnlp gate_p drive_p vss vss sg13_lv_nmos w=80u l=0.13u ng=16
 xplp gate_p drive_p vdd vdd sg13_lv_pmos w=160u l=0.13u ng=32
 
-* Estimated wire loads
-cwa a vss 4f
-cwb b vss 6f
-cwdn drive_n vss 8f
-cwdp drive_p vss 12f
-cwgp gate_p vss 40f
-cwgn gate_n vss 25f
-
 .ends output_drive
 
 * Switches, 1.1 times the first cut, 5 um fingers
 .subckt output_switch gate_n gate_p out vdd vss
 xno out gate_n vss vss sg13_lv_nmos w=310u l=0.13u ng=62
 xpo out gate_p vdd vdd sg13_lv_pmos w=650u l=0.13u ng=130
-cwout out vss 50f
 .ends output_switch
