@@ -6,7 +6,7 @@ CONFIGS := signoff/eldrix.toml signoff/core.toml
 BLOCK_BENCHES := limiter trim_delay output_stage phase_detector combiner
 CORNER ?= typical
 
-.PHONY: all rtl layout layout-png test pytest signoff $(CONFIGS) typical blocks skews crossed clean
+.PHONY: all rtl layout extracted layout-png test pytest signoff $(CONFIGS) typical blocks skews crossed clean
 
 all: rtl
 
@@ -27,11 +27,19 @@ layout: build/gds/core.gds
 build/gds/core.gds: layout/core.py cells/core.spice cells/trim_delay.spice cells/output_stage.spice cells/phase_detector.spice
 	$(KLAYOUT) -r layout/core.py
 
+# Magic's extraction of the core, with the large groups of parallel fingers written with m, so
+# that a run of the whole stage takes minutes rather than a quarter of an hour
+extracted: build/extracted/core_merged.spice
+
+build/extracted/core_merged.spice: build/gds/core.gds tools/merge_fingers.py
+	$(SIGNOFF) extract signoff/core.toml core
+	python3 tools/merge_fingers.py build/extracted/core.spice $@
+
 layout-png: layout
 	$(KLAYOUT) -r layout/png.py
 
 # Both configurations side by side, each printing its own report when it ends
-signoff: rtl layout
+signoff: rtl layout extracted
 	$(MAKE) -j2 --output-sync=target $(CONFIGS)
 
 $(CONFIGS):
@@ -42,16 +50,16 @@ test: pytest
 
 # The whole stage at one corner: power at theta = 90 and 30, then the system bench.
 # signoff sim exits non-zero on a missed row, and every figure should still print.
-typical: rtl
+typical: rtl extracted
 	-$(SIGNOFF) sim $(CONFIG) power --corner $(CORNER) --samples 0 --at theta=90
 	-$(SIGNOFF) sim $(CONFIG) power --corner $(CORNER) --samples 0 --at theta=30
 	-$(SIGNOFF) sim $(CONFIG) system --corner $(CORNER) --samples 0 --at skew=-8p,8p
 
-blocks:
+blocks: extracted
 	for bench in $(BLOCK_BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
 
 # The search at typical away from the range ends: skews of -4, 0 and +4 ps, printing the final codes
-skews: rtl
+skews: rtl extracted
 	-$(SIGNOFF) sim $(CONFIG) system --corner typical --samples 0 --at skew=-4p,0,4p
 
 # Each block's short bench at the crossed corners of sweeps/crossed.toml

@@ -1,4 +1,6 @@
 limiter: loop stability, start-up from a supply ramp, power and duty with the carrier
+.include ../cells/trim_delay.spice
+.include ../cells/output_stage.spice
 
 * Loop gain. The loop is opened between the feedback resistor and the bias node, and
 * probed by Tian's double injection: one run with the series voltage, one with the shunt

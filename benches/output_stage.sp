@@ -1,4 +1,5 @@
 output_stage: switch resistance, drive power, non-overlap and node fundamentals into the peak load
+.include ../cells/output_stage.spice
 
 .param freq=2.45e9 period={1/freq} edge=30p tend=12n
 .param c_wiring=60f c_detector=30f

@@ -1,4 +1,5 @@
 phase_detector: balance point, decision time and power
+.include ../cells/phase_detector.spice
 
 .param skew=0 period='1/2.45e9' edge=30p start=100p
 

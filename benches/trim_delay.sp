@@ -1,4 +1,6 @@
 trim_delay: delay against code, window, monotonicity and power
+.include ../cells/trim_delay.spice
+.include ../cells/output_stage.spice
 
 * supplies, the trim cell under power measurement and the loads on their own sources
 vdd vdd 0 {vdd}
