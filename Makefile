@@ -27,13 +27,14 @@ layout: build/gds/core.gds
 build/gds/core.gds: layout/core.py cells/core.spice cells/trim_delay.spice cells/output_stage.spice cells/phase_detector.spice
 	$(KLAYOUT) -r layout/core.py
 
-# Magic's extraction of the core, with the large groups of parallel fingers written with m, so
-# that a run of the whole stage takes minutes rather than a quarter of an hour
+# Magic's extraction of the core, with each group of parallel fingers written as one device with
+# m, which cuts a run of the whole stage about fourfold. The detector's fingers keep a line each,
+# because m copies share one mismatch draw.
 extracted: build/extracted/core_merged.spice
 
 build/extracted/core_merged.spice: build/gds/core.gds tools/merge_fingers.py
 	$(SIGNOFF) extract signoff/core.toml core
-	python3 tools/merge_fingers.py build/extracted/core.spice $@
+	python3 tools/merge_fingers.py build/extracted/core.spice $@ --keep xdetector_
 
 layout-png: layout
 	$(KLAYOUT) -r layout/png.py

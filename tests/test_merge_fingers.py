@@ -32,14 +32,21 @@ def test_fingers_drawn_the_other_way_join_only_with_their_areas_exchanged():
     # X23 now comes first; the switch group starts at X8, whose drain is out
     assert merged["X8"].endswith("m=9")
     without_exchange = [line.replace("ad=0.5p pd=6.5u as=1p ps=6u", "ad=1p pd=6u as=0.5p ps=6.5u") for line in lines]
-    assert "m=" not in " ".join(devices(merge_fingers.merge(without_exchange)).values())
+    split = devices(merge_fingers.merge(without_exchange))
+    assert split["X0"].endswith("m=6") and split["X1"].endswith("m=3")
 
 
-def test_a_small_group_keeps_a_line_for_each_finger():
+def test_a_driver_of_three_fingers_becomes_one_device():
+    merged = devices(merge_fingers.merge(case()))
+    assert merged["X10"].endswith("m=3")
+    assert "X11" not in merged and "X12" not in merged
+
+
+def test_fingers_on_a_kept_net_keep_a_line_each():
     lines = case()
-    merged = merge_fingers.merge(lines)
+    merged = merge_fingers.merge(lines, keep=("gate_x",))
     assert [line for line in merged if " gate_x vdd vdd " in line] == [line for line in lines if " gate_x vdd vdd " in line]
-    assert merge_fingers.merge(lines, least=3) != merged
+    assert devices(merged)["X0"].endswith("m=9")
 
 
 def test_fingers_that_differ_in_gate_length_bulk_or_area_stay_apart():
@@ -79,5 +86,5 @@ def test_command_writes_the_merged_netlist(tmp_path):
     target = tmp_path / "merged.spice"
     assert merge_fingers.main([str(CASES / "fingers.spice"), str(target)]) == 0
     text = target.read_text()
-    assert text.startswith("* large groups of parallel MOS fingers")
-    assert sum(1 for line in text.splitlines() if "sg13_lv_" in line) == 8
+    assert text.startswith("* groups of parallel MOS fingers")
+    assert sum(1 for line in text.splitlines() if "sg13_lv_" in line) == 6

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write the large groups of identical parallel MOS fingers of an extracted netlist as one device with m."""
+"""Write each group of identical parallel MOS fingers of an extracted netlist as one device with m."""
 
 import argparse
 import re
@@ -7,7 +7,6 @@ import sys
 from pathlib import Path
 
 MOS = re.compile(r"sg13_(lv|hv)_(nmos|pmos)$", re.IGNORECASE)
-MERGED_FROM = 8
 SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 
 
@@ -35,15 +34,15 @@ def parse_mos(line, number_of_line):
     return words[0], *words[1:5], words[5], parameters
 
 
-def merge(lines, least=MERGED_FROM):
-    """The netlist's lines with each group of at least least identical parallel fingers written
-    as one device with m = the group's size.
+def merge(lines, keep=()):
+    """The netlist's lines with each group of identical parallel fingers written as one device
+    with m = the group's size.
 
     Fingers are identical and parallel when model, gate, bulk, the pair of drain and source nets
     and every parameter agree, a finger drawn the other way round being compared after its
     drain and source areas are exchanged. m copies are exactly the fingers they replace in a
-    nominal run. They share one mismatch draw, so smaller groups (the detector's devices among
-    them) keep a line each."""
+    nominal run, but they share one mismatch draw, so fingers on a net that starts with one of
+    the prefixes in keep (a block whose matching counts) keep a line each."""
     drains, groups, out = {}, {}, []
     for number_of_line, line in enumerate(lines, start=1):
         device = parse_mos(line, number_of_line)
@@ -64,7 +63,7 @@ def merge(lines, least=MERGED_FROM):
             out.append(groups[key]["lines"])
         groups[key]["lines"].append(line.rstrip("\n"))
     for group in groups.values():
-        if len(group["lines"]) >= least:
+        if len(group["lines"]) > 1 and not any(net.startswith(tuple(keep)) for net in group["head"][1:4]):
             fields = [f"{field}={value}" for field, value in group["parameters"].items()]
             group["lines"][:] = [" ".join([*group["head"], *fields, f"m={len(group['lines'])}"])]
     return [line for block in out for line in block]
@@ -74,6 +73,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("source", type=Path)
     parser.add_argument("target", type=Path)
+    parser.add_argument("--keep", action="append", default=[], metavar="PREFIX",
+                        help="leave the fingers on nets that start with PREFIX apart")
     args = parser.parse_args(argv)
     try:
         if not args.source.is_file():
@@ -81,11 +82,11 @@ def main(argv=None):
         lines = args.source.read_text(errors="replace").splitlines()
         if not any(line.lower().startswith(".subckt") for line in lines):
             raise NetlistError(f"{args.source}: holds no .subckt")
-        merged = merge(lines)
+        merged = merge(lines, args.keep)
     except NetlistError as error:
         print(f"merge_fingers: {error}", file=sys.stderr)
         return 1
-    note = f"* large groups of parallel MOS fingers written with m by tools/merge_fingers.py, from {args.source}"
+    note = f"* groups of parallel MOS fingers written with m by tools/merge_fingers.py, from {args.source}"
     args.target.write_text("\n".join([note, *merged]) + "\n")
     return 0
 
