@@ -33,7 +33,7 @@ build/gds/core.gds: layout/core.py cells/core.spice cells/trim_delay.spice cells
 extracted: build/extracted/core_merged.spice
 
 build/extracted/core_merged.spice: build/gds/core.gds tools/merge_fingers.py
-	$(SIGNOFF) extract signoff/core.toml core
+	$(SIGNOFF) extract -D extracted= signoff/core.toml core
 	python3 tools/merge_fingers.py build/extracted/core.spice $@ --keep xdetector_
 
 layout-png: layout
