@@ -13,7 +13,7 @@ vdd vdd 0 {vdd}
 .func trapezoid(x) {max(0, min(1, min(fraction(x) / (edge * freq), (0.5 + edge * freq - fraction(x)) / (edge * freq))))}
 .func ramp(x) {max(0, min(1, x / 1n))}
 bcarrier_a source_a 0 v = {vdd} * trapezoid(freq * time)
-bcarrier_b source_b 0 v = {vdd} * trapezoid(freq * (time - skew) - 0.5 * ramp(time - theta0_start))
+bcarrier_b source_b 0 v = {vdd} * trapezoid(freq * (time - {skew}) - 0.5 * ramp(time - theta0_start))
 rsource_a source_a in_a 50
 rsource_b source_b in_b 50
 

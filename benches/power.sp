@@ -1,15 +1,16 @@
 * eldrix output power and efficiency after calibration
 .param theta=90 b_skew=0
-.param measure_end=80n
+.param measure_end=69n
 
 * B lags A by 180 - 2 theta once calibration is done
 .func offset_deg(t, done) {done * (180 - 2 * theta)}
 
 .include stage.inc
 
-* reset, and the carrier source following done within 1 ns
-vreset reset_n 0 pwl(0 0 {release} 0 {release + 100p} {vdd})
-rdone done source_done 1k
+* Reset falls at 0.3 ns, because the logic needs an edge to leave its unknown state.
+* The carrier source follows done within 1 ns.
+vreset reset_n 0 pwl(0 {vdd} 200p {vdd} 300p 0 {release} 0 {release + 100p} {vdd})
+rdone done source_done 200
 cdone source_done 0 1p
 
 .save v(rf) i(vdd) v(done)
@@ -20,7 +21,10 @@ cdone source_done 0 1p
 .csparam carrier={freq}
 .csparam supply={vdd}
 .control
+* With d_cosim in the deck ngspice lowers trtol to 1 for the whole circuit. The default of 7
+* gives the same figures within 0.02 dB at typical in 0.7 of the time.
 set wr_singlescale
+set xtrtol=7
 set wr_vecnames
 tran 2p $&measure_end
 meas tran done_at when v(done)=$&supply/2 rise=1

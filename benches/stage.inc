@@ -3,7 +3,7 @@
 .include ../cells/eldrix.spice
 
 .param freq=2.45e9 clock_period={1 / 153e6} edge=37.5e-12
-.param release=5e-9
+.param release=2e-9
 
 vdd vdd 0 {vdd}
 
@@ -22,8 +22,8 @@ xstage in_a in_b out_a out_b t0 t1 t2 t3 t4 early vdd 0 eldrix
 xcombiner out_a out_b rf 0 combiner
 rload rf 0 50
 
-* calibration logic
-vclock clock 0 pulse(0 {vdd} 1n 100p 100p {clock_period / 2 - 100p} {clock_period})
+* calibration logic, its first clock edge just after release
+vclock clock 0 pulse(0 {vdd} 2.5n 100p 100p {clock_period / 2 - 100p} {clock_period})
 xbuffer_early early_logic early vdd 0 sg13g2_buf_1
 ato_logic [clock reset_n early_logic] [clock_d reset_d early_d] to_logic
 .model to_logic adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=20p fall_delay=20p)

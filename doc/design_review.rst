@@ -54,8 +54,9 @@ the bench or row that covers the finding in the project today.
        5 ps at slow_hot, and a bang-bang search stops up to one LSB short.
      - serious
      - The detector's balance is set at the null code plus half an LSB, with an affine bias that
-       follows the switch resistance (see 28 to 35 for the detector as built).
-     - ``null`` rows; the stage-level detector bench prints the balance against the null code.
+       follows the switch resistance. Not achieved yet: the scheme of 28 to 35 was built and set
+       aside, and the first detector's balance misses the null code (signoff/pending).
+     - ``null`` rows; detector_stage bench (balance at a fixed code) beside the null bench (null code).
    * - 6
      - A MOS-driven trim cell loses 37% of its window at fast_cold, so -10 to +9.5 ps cannot hold
        ±8 ps plus mismatch.
@@ -66,8 +67,9 @@ the bench or row that covers the finding in the project today.
      - At slow_cold the filtered detector inputs have decayed to about 0.6 V when the latch
        integrates, with Vtn near 0.6 V, so the decision may miss half a carrier period.
      - serious
-     - Replaced by the squarer and ramp detector (28 to 35), whose latch is armed before the ramps
-       reach the input pair's turn-on, so no common mode has to be held.
+     - Planned as the squarer and ramp detector (28 to 35), whose latch is armed before the ramps
+       reach the input pair's turn-on. That scheme was set aside, and the first detector still
+       fails to regenerate at the slow corners (signoff/pending).
      - phase_detector bench at slow_cold (slope and instant of the decision).
    * - 8
      - The detector offset of 1 ps (1σ) is 3 ps at 3σ, not the 1.8 ps in the null budget, which
@@ -127,23 +129,25 @@ logic (whole stage, schematic, figures over the last ten carrier cycles).
        the detector balances at code 8.5 with the null at 17.0, so the null after calibration is
        24 dB.
      - fatal
-     - New detector (28 to 35), held to a slope of at least 5 mV/ps at the decision, a decision
-       within 45 degrees of the compared edges, kickback kept off its memory and a common mode
-       settled within a control cycle.
-     - ``null`` rows; stage-level detector bench at every corner.
+     - Planned as a new detector (28 to 35), held to a slope of at least 5 mV/ps at the decision,
+       a decision within 45 degrees of the compared edges, kickback kept off its memory and a
+       common mode settled within a control cycle. It was built and set aside, so this is open.
+     - ``null`` rows; detector_stage bench at every corner.
    * - 14
      - At the slow corners the latch fires 51 to 110 degrees after the filtered crossings, where the
        slope is 0.2 to 0.7 mV/ps. early never rises, the search ends at code 0, the null is 9 to
        13 dB and the function row reads 2.6 to 3.0 dB.
      - fatal
-     - A decision that is a race of two ramps through the pair's turn-on, whatever the corner.
+     - Planned as a race of two ramps through the pair's turn-on. Its squarers did not switch at
+       the slow corners either, so this is open.
      - ``null`` and ``function`` at slow_hot and slow_cold.
    * - 15
      - Kickback charges the AC-coupled latch inputs and stays, giving 8 to 11 codes of hysteresis,
        and the common mode settles with a 24 ns time constant.
      - serious
-     - Latch inputs driven through a resistor and reset every carrier cycle.
-     - Stage-level detector bench (code stepped up and down).
+     - Latch inputs driven through a resistor (about 800 Ω in the first detector), which brought
+       the search back to following the skew at typical.
+     - System bench at -8 and +8 ps and ``make skews`` (final codes against the skew).
    * - 16
      - The output stage is soft at the slow corners: node fundamentals of 0.43 and 0.41 V at
        slow_hot against 0.69 V for an ideal square, and 9.75 dBm at theta = 90 with the branches
@@ -220,7 +224,7 @@ physics, by hand calculation.
      - serious
      - The search's end judged (within half an LSB plus 1 ps of the null code), the balance set at
        the null code plus half an LSB, hysteresis at most a quarter LSB and offset at most 0.6 ps.
-     - ``null_mismatch``; ``detector_offset``; stage-level detector bench.
+     - ``null_mismatch``; detector_stage bench. ``detector_offset`` is not built yet.
    * - 25
      - 30 minutes on 8 cores at the first cut's 70% use holds about 170 CPU-minutes; three more
        system runs and extraction would pass it.
@@ -249,6 +253,13 @@ scheme as proposed filtered each output node with one pole, squared it with a se
 inverter, started an RC ramp from each squared edge and compared the two ramps in a StrongARM
 clocked from A's squared edge.
 
+The scheme was then built with the fixes below and measured (doc/design_notes.rst, Phase
+detector). At typical its search followed the skew, but at the slow corners neither squarer
+switched on the filtered output nodes, its offset over eight mismatch samples was 3.98 ps (1σ)
+against 0.6 ps, and it drew 4.2 mW while calibrating. The core therefore keeps the first
+detector, and the last column names the benches of the built scheme, which are not in the
+project today.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 34 8 30 24
@@ -257,7 +268,7 @@ clocked from A's squared edge.
      - Failing case
      - Severity
      - Fix
-     - Covered by
+     - Checked on the built scheme by
    * - 28
      - The bias that should track the switch resistance was an NMOS in series with one filter
        resistor. It passes only vdd - Vt, so at slow_cold the biased filter swings 0.04 to 0.49 V
