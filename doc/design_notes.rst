@@ -84,6 +84,27 @@ Load still sets each branch's timing
    sized for the first cut and delays B by about 35 ps at typical (a trial run without it), so
    at code 10000 B lags A by 8.5 to 26 ps in core_power.
 
+Efficiency at θ = 30 out of reach
+   The row asks for 15% at every corner. Three stages were tried against it.
+
+   ===============================================  ========  =========  ==========================
+   Stage                                            typical   fast_cold  Run
+   ===============================================  ========  =========  ==========================
+   first cut: 280/590 µm switches, split drivers    14.3%     11.8%      power bench, schematic
+   four-stage drive, 310/650 µm switches (cell)     11.4%     11.4%      core_power, extracted
+   the same drive 0.67 times as wide                12.3%     11.7%      core_power, schematic
+   ===============================================  ========  =========  ==========================
+
+   The first row comes from the first cut's sign-off, where the search stopped well short of the
+   null, and the first cut missed 11 dBm at θ = 90 at the slow corners by more than 1 dB. The
+   second row has the trim at code 17, next to the extracted null code 16.8, and the third at code
+   11. The narrower drive gave 10.96 dBm at θ = 90 at slow_hot, below the 11 dBm of pout_peak, so
+   the cell keeps the wider one. At θ = 30 the output is about 4 mW while the drives take about
+   as much as the switches, and the core_power runs above put the supply at 36.5 mW at typical.
+   Even with the drive's own power removed, the switching loss and the trim cells, detector and
+   limiters leave the efficiency near 15%, so the row needs a different stage (a segmented or
+   class-E branch), not a resize. It stays open with its best figure.
+
 Combiner
 --------
 
@@ -164,8 +185,31 @@ The step from alignment to the null grows at the slow corners
    the switches' own resistance under load current sets it, not the gate edges or the combiner's
    corners. The detector's bias has to follow it (see Phase detector).
 
+Trim step smaller in the extracted core
+   The null bench on the extracted core at typical puts the null at codes 26.9, 16.8 and 7.8
+   with -8, 0 and +8 ps of skew, so one code moves B by 0.79 to 0.89 ps there, against 1.135 ps
+   from the trim_delay bench on the schematic. With no skew the null lies at code 16.8 at
+   typical, 26.8 at slow_hot, 30.6 at slow_cold and 14.9 at fast_cold (null bench, extracted),
+   so -8 ps of skew asks for codes past 31 at both slow corners. The extracted trim cell has not
+   been simulated on its own, so the loss is not yet traced to a node. This is open.
+
 Phase detector
 --------------
+
+The core holds the first detector described below, which is drawn. A second scheme (a race of
+two ramps behind squared fundamentals) was built and measured and then set aside, because its
+squarers did not switch at the slow corners and its offset was 3.98 ps (1σ). Its review is in
+doc/design_review.rst.
+
+No regeneration in the stage at the slow corners
+   The detector_stage bench (schematic, code 16) balances at -13.75 ps of B delay at typical and
+   -2.75 ps at fast_cold, against about -3.3 and -2.9 ps for the null code plus half an LSB. At
+   slow_hot early stays high, and at slow_cold low, over the whole ±16 ps. A 6 ns run of that
+   deck at no skew shows oa and ob both sagging to about 0.4 V and recovering at the slow
+   corners, so the latch never regenerates within the clock phase there, while at typical the
+   winner falls to 0 V. The latch inputs sit near 0.76 V at the slow corners against 0.86 V at
+   typical. The system bench on the extracted core then ends at codes 0 and 0 at slow_hot and 0
+   and 31 at slow_cold (-8 and +8 ps). This is open.
 
 Clock from a filtered copy of A
    Clocking the StrongARM directly from out_a put the sample near the top of the filtered wave,
@@ -229,6 +273,19 @@ Row parameter hidden in an include
    signoff requires the deck itself to use each row parameter, and the carrier source that uses
    the skew lives in benches/stage.inc. The system deck now maps {skew} to b_skew, which the
    include reads.
+
+Stage runs slowed by the co-simulation
+   With a d_cosim instance in a deck, ngspice lowers trtol from 7 to 1 for the whole circuit. A
+   system run of the extracted core at typical took 9.5 CPU-minutes with the trapezoidal rule
+   and about twice that with gear, with the same figures. ``set xtrtol=7`` in the control
+   section and a shorter schedule (release just before a clock edge, carrier source following
+   done in 0.2 ns, 8 ns for each of theta = 30 and 0) cut it to 4.6 CPU-minutes, with null, power
+   and back-off within 0.02 dB (system bench, typical, -8 ps). A 4 ps step limit saved nothing.
+
+Logic left unknown without a reset edge
+   With the first clock edge moved after the release, done never rose. The flops in Icarus reset
+   on an edge of rst_n or of the clock, and rst_n was low from time zero with no clock edge
+   before its release. rst_n now falls at 0.3 ns.
 
 Layout
 ------
