@@ -33,9 +33,11 @@ rload rf 0 50
 xbuffer sampled early vdd 0 sg13g2_buf_1
 cflop sampled 0 2f
 
-* The DC blocks start at their mean, so the combiner settles within the first nanoseconds.
+* The DC blocks and the limiters' coupling caps start at their mean, as long after the carriers
+* start. With the inputs at zero, the limiters held the branches still for about 3 ns at the slow
+* corners, and the detector decided while its common mode was still moving.
 .ic v(xcombiner.ma)={vdd/2} v(xcombiner.mb)={vdd/2} v(xcombiner.da)={vdd/2} v(xcombiner.db)={vdd/2}
-+ v(xcombiner.mca)={vdd/2} v(xcombiner.mcb)={vdd/2}
++ v(xcombiner.mca)={vdd/2} v(xcombiner.mcb)={vdd/2} v(in_a)={vdd/2} v(in_b)={vdd/2}
 
 .control
 save v(early) v(vdd)
@@ -45,24 +47,40 @@ let steps = 0
 let middle = 0
 let half = 0.6
 let early_now = 0
+let failed = 0
+let moved_low = 0
+let moved_high = 0
 let balance = 0
 
 * Bisection of B's delay at which early flips. early is high while B is early.
-while steps < 6
+while steps < 7
   let middle = (low + high)/2
   alterparam skew = $&middle
   reset
   tran 2p 6n
   let half = v(vdd)[0]/2
+  let early_now = -1
   meas tran early_now find v(early) at=5.9n
+  if early_now < 0 - half
+    let failed = 1
+  end
+  echo "skew $&middle ps: early $&early_now"
   if early_now > half
     let low = middle
+    let moved_low = 1
   else
     let high = middle
+    let moved_high = 1
   end
   let steps = steps + 1
 end
-let balance = (low + high)/2
-echo "balance_ps = $&balance"
+
+* A flip outside the range leaves one end where it started.
+if failed = 0 & moved_low = 1 & moved_high = 1
+  let balance = (low + high)/2
+  echo "balance_ps = $&balance"
+else
+  echo "no flip between -16 and 16 ps"
+end
 .endc
 .end
