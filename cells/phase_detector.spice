@@ -60,13 +60,14 @@ xlna oa ob pa vss sg13_lv_nmos w=8u l=0.2u ng=2
 xlpb ob oa vdd vdd sg13_lv_pmos w=4u l=0.2u ng=2
 xlpa oa ob vdd vdd sg13_lv_pmos w=4u l=0.2u ng=2
 
-* precharge and equalizers
-xprob ob clock vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xproa oa clock vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xprpb pb clock vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xprpa pa clock vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xeqo oa clock ob vdd sg13_lv_pmos w=1u l=0.13u
-xeqp pa clock pb vdd sg13_lv_pmos w=1u l=0.13u
+* Precharge and equalizers. At slow_hot 1.5 um devices left the last winner's output near
+* 0.7 V when the next evaluation began, so it won again at any skew.
+xprob ob clock vdd vdd sg13_lv_pmos w=4u l=0.13u
+xproa oa clock vdd vdd sg13_lv_pmos w=4u l=0.13u
+xprpb pb clock vdd vdd sg13_lv_pmos w=4u l=0.13u
+xprpa pa clock vdd vdd sg13_lv_pmos w=4u l=0.13u
+xeqo oa clock ob vdd sg13_lv_pmos w=2u l=0.13u
+xeqp pa clock pb vdd sg13_lv_pmos w=2u l=0.13u
 
 * SR latch, set when ob falls
 xs1na early ob s1 vss sg13_lv_nmos w=1u l=0.13u
