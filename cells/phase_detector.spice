@@ -3,6 +3,7 @@
 .subckt phase_detector a b early vdd vss
 
 * Two-pole filters near 2.45 GHz, about 1 kohm with 65 fF, then 1 kohm with 30 fF and the coupling.
+* B's second cap is 60 fF, a fixed lag on B against the Ron-tracking lead of xmbias below.
 xr1a a f1a vss rppd w=3u l=11u
 xr1b b f1b vss rppd w=3u l=11u
 xc1a f1a vss cap_cmim w=6.6u l=6.6u
@@ -10,7 +11,7 @@ xc1b f1b bottom cap_cmim w=6.6u l=6.6u
 xr2a f1a f2a vss rppd w=3u l=11u
 xr2b f1b f2b vss rppd w=3u l=11u
 xc2a f2a vss cap_cmim w=4.5u l=4.5u
-xc2b f2b vss cap_cmim w=4.5u l=4.5u
+xc2b f2b vss cap_cmim w=6.4u l=6.4u
 
 * B's first filter cap returns to vss through an NMOS that is always on. Its resistance puts a zero
 * in B's filter, so filtered B leads and the balance moves to a later B in step with the switch Ron.
@@ -34,17 +35,19 @@ xccommon common vss cap_cmim w=20u l=20u
 
 * The latch is clocked from A's edge through two inverters. The filters delay the fundamental by
 * about 55 degrees, which the inverters and the latch's integration use up, so the latch samples
-* near the rising crossing of the filtered waves, while its inputs rise.
-xsq1n clock1 a vss vss sg13_lv_nmos w=2u l=0.13u
-xsq1p clock1 a vdd vdd sg13_lv_pmos w=4u l=0.13u
-xsq2n clock clock1 vss vss sg13_lv_nmos w=4u l=0.13u
-xsq2p clock clock1 vdd vdd sg13_lv_pmos w=8u l=0.13u
+* near the rising crossing of the filtered waves, while its inputs rise. The chain is twice the
+* first cut because its delay nearly doubles at the slow corners, which moved the sample
+* towards the top of the waves there and the balance about 5 ps short at slow_hot.
+xsq1n clock1 a vss vss sg13_lv_nmos w=4u l=0.13u
+xsq1p clock1 a vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xsq2n clock clock1 vss vss sg13_lv_nmos w=8u l=0.13u ng=2
+xsq2p clock clock1 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
 
 * dummy clock input on B
-xdsq1n dummy1 b vss vss sg13_lv_nmos w=2u l=0.13u
-xdsq1p dummy1 b vdd vdd sg13_lv_pmos w=4u l=0.13u
-xdsq2n vss dummy1 vss vss sg13_lv_nmos w=4u l=0.13u
-xdsq2p vdd dummy1 vdd vdd sg13_lv_pmos w=8u l=0.13u
+xdsq1n dummy1 b vss vss sg13_lv_nmos w=4u l=0.13u
+xdsq1p dummy1 b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xdsq2n vss dummy1 vss vss sg13_lv_nmos w=8u l=0.13u ng=2
+xdsq2p vdd dummy1 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
 
 * StrongARM tail
 xtail tail clock vss vss sg13_lv_nmos w=8u l=0.13u ng=2
