@@ -212,6 +212,56 @@ Kickback turned into hysteresis
    last decision. With about 800 Ω the codes became 15 and 0, which follows the skew. The bias
    then sits about 8 ps short of the null, and is open.
 
+No decision at the slow corners in the whole stage
+   In the detector_stage bench both latch outputs sagged to about 0.4 V and came back, and early
+   stayed put at every skew at slow_hot and slow_cold. The latch was not at fault. The carriers
+   started from zero, so the limiters' coupling caps held both branches still for about 3 ns at
+   the slow corners, and the decision at 5.9 ns came while the detector's common mode was still
+   moving. The bench now starts in_a and in_b at their mean. With that the first-cut latch
+   swings to the rail at both slow corners (skew 0), though only for the reason in the next note.
+
+Last winner kept winning at slow_hot
+   With the startup fixed, early stayed high at slow_hot for every skew from -100 ps to +160 ps.
+   The 1.5 µm precharge devices left the winning output near 0.7 V when the next evaluation
+   began, so the same side won again. Precharge devices of 4 µm and equalizers of 2 µm finish
+   within the clock's low phase, and the balance came back inside the range at every corner.
+
+Balance short of the null at the slow corners
+   After the precharge fix the balance in the detector_stage bench sat 6 to 12 ps early at
+   typical and at both slow corners (-9.5, -6.5 and 0.5 ps at typical, slow_hot and slow_cold).
+   Narrowing xmbias to 1 µm moved typical by +5.3 ps but slow_hot by only +2.8 ps, although
+   slow_hot needs twice as much as typical.
+   Two changes moved the slow corners more than the fast one. A 60 fF second cap on B (30 fF
+   before) lags B and moved typical, slow_hot and slow_cold by +6, +4 and +6 ps, but fast_cold
+   by only +1 ps. Doubling the clock inverters samples earlier in the wave where the chain is
+   slow, and moved slow_hot by +5.5 ps against +3.5 ps at typical. Raising the common mode
+   (rtop 25 µm) added about 3 ps at every corner, fast_cold included, so it was left out.
+
+The balance at code 16 against its target (detector_stage bench, schematic, seven steps of
+0.25 ps). The target is (null code + 0.5 - 16) LSB, with the null codes and LSBs from the null
+and trim_delay benches.
+
+===========  ==========  ==========  ==========  ==========
+Corner       typical     slow_hot    slow_cold   fast_cold
+===========  ==========  ==========  ==========  ==========
+Target       -3.3 ps     +5.0 ps     +9.8 ps     -2.9 ps
+balance_ps   +0.1 ps     +3.9 ps     +7.1 ps     +0.9 ps
+===========  ==========  ==========  ==========  ==========
+
+The 1 ps target is open at every corner. Typical and fast_cold sit 3.4 and 3.8 ps late (three
+and four LSBs), slow_hot 1.1 ps early and slow_cold 2.7 ps early. The remaining error follows
+neither the switch Ron nor the corner's speed alone, so no single size we tried removes it.
+
+Regeneration is also still open near the balance at the slow corners. At skew 0, which is 4 ps
+from the balance at slow_hot and 7 ps at slow_cold, the winning output falls only to about
+0.37 V and the loser to 0.42 V before the clock ends, and early is set by the SR latch from that
+small split. A tail of 16 µm or a common mode raised to about 0.84 vdd took the winner to about
+0.22 V and 0.27 V, not to the rail, and the common mode moved every balance by about +3 ps.
+
+The larger precharge devices and clock chain raise the detector's supply power at typical from
+0.79 mW to 1.09 mW (phase_detector bench, schematic). The power drawn from out_a and out_b is
+0.50 mW.
+
 Benches
 -------
 
