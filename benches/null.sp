@@ -29,9 +29,10 @@ xstage in_a in_b out_a out_b t0 t1 t2 t3 t4 early vdd 0 eldrix
 xcombiner out_a out_b rf 0 combiner
 rload rf 0 50
 
-* The DC blocks start at their mean, so the combiner settles within the first window.
+* The DC blocks and the limiters' inputs start at their mean, so the stage settles within the
+* first window. From zero the limiters held the branches still for about 3 ns at the slow corners.
 .ic v(xcombiner.ma)={vdd/2} v(xcombiner.mb)={vdd/2} v(xcombiner.da)={vdd/2} v(xcombiner.db)={vdd/2}
-+ v(xcombiner.mca)={vdd/2} v(xcombiner.mcb)={vdd/2}
++ v(xcombiner.mca)={vdd/2} v(xcombiner.mcb)={vdd/2} v(in_a)={vdd/2} v(in_b)={vdd/2}
 
 .save v(rf) v(out_a) v(out_b)
 

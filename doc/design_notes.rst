@@ -201,15 +201,12 @@ two ramps behind squared fundamentals) was built and measured and then set aside
 squarers did not switch at the slow corners and its offset was 3.98 ps (1σ). Its review is in
 doc/design_review.rst.
 
-No regeneration in the stage at the slow corners
-   The detector_stage bench (schematic, code 16) balances at -13.75 ps of B delay at typical and
-   -2.75 ps at fast_cold, against about -3.3 and -2.9 ps for the null code plus half an LSB. At
-   slow_hot early stays high, and at slow_cold low, over the whole ±16 ps. A 6 ns run of that
-   deck at no skew shows oa and ob both sagging to about 0.4 V and recovering at the slow
-   corners, so the latch never regenerates within the clock phase there, while at typical the
-   winner falls to 0 V. The latch inputs sit near 0.76 V at the slow corners against 0.86 V at
-   typical. The system bench on the extracted core then ends at codes 0 and 0 at slow_hot and 0
-   and 31 at slow_cold (-8 and +8 ps). This is open.
+Stuck at the slow corners in the stage
+   Before the fixes at the end of this section, the system bench on the extracted core ended at
+   codes 0 and 0 at slow_hot and 0 and 31 at slow_cold (-8 and +8 ps of skew), and the
+   detector_stage bench (schematic, code 16) balanced at -13.75 ps of B delay at typical and
+   -2.75 ps at fast_cold and found no flip within ±16 ps at the slow corners. The causes and
+   fixes are in the last three notes below.
 
 Clock from a filtered copy of A
    Clocking the StrongARM directly from out_a put the sample near the top of the filtered wave,
@@ -254,7 +251,7 @@ Kickback turned into hysteresis
    Kickback charges the AC-coupled inputs by an amount that depends on the decision, and the
    resistance held that charge from one carrier cycle to the next, so the detector favoured its
    last decision. With about 800 Ω the codes became 15 and 0, which follows the skew. The bias
-   then sits about 8 ps short of the null, and is open.
+   then sat about 8 ps short of the null (the balance table below has today's figures).
 
 No decision at the slow corners in the whole stage
    In the detector_stage bench both latch outputs sagged to about 0.4 V and came back, and early
