@@ -99,8 +99,9 @@ Efficiency at θ = 30 out of reach
    null, and the first cut missed 11 dBm at θ = 90 at the slow corners by more than 1 dB. The
    second row has the trim at code 17, next to the extracted null code 16.8, and the third at code
    11. The narrower drive gave 10.96 dBm at θ = 90 at slow_hot, below the 11 dBm of pout_peak, so
-   the cell keeps the wider one. At θ = 30 the output is about 4 mW while the drives take about
-   as much as the switches, and the core_power runs above put the supply at 36.5 mW at typical.
+   the cell keeps the wider one. At θ = 30 the output is about 4 mW, while the output_stage
+   bench puts the drive at 9.8 mW and the switches at 18.4 mW a branch at typical, and the
+   core_power runs above put the whole supply at 36.5 mW.
    Even with the drive's own power removed, the switching loss and the trim cells, detector and
    limiters leave the efficiency near 15%, so the row needs a different stage (a segmented or
    class-E branch), not a resize. It stays open with its best figure.
@@ -151,7 +152,9 @@ Delay step falls with code
    an LSB of 1.135 ps at typical, 1.31 and 1.38 ps at slow_hot and slow_cold and 0.83 ps at
    fast_cold, a worst DNL of 0.22 LSB, and a window of -18.8 to +16.4 ps around 10000 at
    typical. The cost is power: 1.02 mW a cell at typical and 1.31 mW at fast_cold, against
-   0.44 and 0.6 mW before.
+   0.44 and 0.6 mW before. These figures predate the layout, for which the cells lost their
+   estimated wire loads. The same bench now gives an LSB of 1.00 ps, a window of -16.5 to
+   +14.4 ps and 1.11 mW at typical, so the window misses ±16 ps again.
 
 Window centring and the step to the null
 -----------------------------------------
@@ -187,8 +190,8 @@ The step from alignment to the null grows at the slow corners
 
 Trim step smaller in the extracted core
    The null bench on the extracted core at typical puts the null at codes 26.9, 16.8 and 7.8
-   with -8, 0 and +8 ps of skew, so one code moves B by 0.79 to 0.89 ps there, against 1.135 ps
-   from the trim_delay bench on the schematic. With no skew the null lies at code 16.8 at
+   with -8, 0 and +8 ps of skew, so one code moves B by 0.79 to 0.89 ps there, against 1.00 ps
+   from the trim_delay bench on the schematic at typical. With no skew the null lies at code 16.8 at
    typical, 26.8 at slow_hot, 30.6 at slow_cold and 14.9 at fast_cold (null bench, extracted),
    so -8 ps of skew asks for codes past 31 at both slow corners. The extracted trim cell has not
    been simulated on its own, so the loss is not yet traced to a node. This is open.
@@ -302,6 +305,19 @@ small split. A tail of 16 µm or a common mode raised to about 0.84 vdd took the
 The larger precharge devices and clock chain raise the detector's supply power at typical from
 0.79 mW to 1.09 mW (phase_detector bench, schematic). The power drawn from out_a and out_b is
 0.50 mW.
+
+Drawn latch decides one way
+   In the extracted core the detector_stage bench at typical reads early high at every skew from
+   -16 to +16 ps, and the system bench ends at code 31 for both -8 and +8 ps. In a 6 ns run of
+   that deck ob falls to 0.21 V every cycle and oa only to 0.57 V. Three filter variants built
+   and extracted the same way (B's second cap back to 4.5 µm, that cap swapped onto A, and B's
+   cap back with a 1 µm bias NMOS) all left early high over the whole range, so the offset is in
+   the drawn latch, not the filters. The extracted netlist's wiring is lopsided there: 5.1 fF
+   from the clock to ob against 1.9 fF to oa, 6.4 fF from ob to pb against 2.0 fF from oa to pa,
+   4.2 fF from gb to oa against 0.05 fF from ga to ob, and 3.7 fF from ga to late against
+   0.06 fF from gb. The latch and its tracks have to be drawn as mirror images, like the input
+   pair. This is open. The drawn first-cut latch, with 1.5 µm precharge devices, ended at codes
+   31 and 0 at typical instead (system bench, extracted, -8 and +8 ps).
 
 Benches
 -------
@@ -542,3 +558,8 @@ Extracted core at the slow corners
    run to 7.98 dBm. With the cuts above and the output stage's four-stage drive, the extracted
    core gives 13.10 dBm at typical, 11.26 dBm at slow_hot, 11.66 dBm at slow_cold and 13.80 dBm at
    fast_cold in core_power (extracted, trim at 10000), against 11 dBm.
+
+Layout builds at the same time
+   Three copies of the project ran ``make layout`` at once, and one failed inside the kit's PCell
+   library with a missing /tmp/ptap1_code_pre.py, a file that every klayout run writes and
+   deletes. Layout builds are run one at a time.

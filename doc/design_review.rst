@@ -168,7 +168,8 @@ logic (whole stage, schematic, figures over the last ten carrier cycles).
        times the CV²f of the switch gates, so the efficiency at theta = 30 is 14.3% at typical
        and 11.8% at fast_cold.
      - serious
-     - Drive power at most 5 mW a branch at typical and 6.5 mW at fast_cold.
+     - Drive power at most 5 mW a branch at typical and 6.5 mW at fast_cold. The drive that
+       holds pout_peak at slow_hot takes 9.8 mW at typical, so this is open (signoff/pending).
      - ``eff_backoff``; output_stage bench (drive power).
    * - 19
      - The compensation ignores the 675 fF on each output node and the loss in the sections: the
@@ -242,6 +243,7 @@ physics, by hand calculation.
        +13.7 ps.
      - minor
      - LSB of at least 1.07 ps at typical with an even step, from a bank split over two stages.
+       The drawn cell gives 1.00 ps on the schematic, so this is open (signoff/pending).
      - trim_delay bench (LSB, window and DNL at every corner).
 
 Review of the changed detector scheme

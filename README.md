@@ -6,7 +6,9 @@ leading, and a lumped summing combiner adds their fundamentals into 50 Ω, so th
 follows sin²θ. After reset, a StrongARM phase detector and a five-step successive-approximation
 search set a delay trim in branch B, so that the branches cancel at θ = 0. The circuit is
 hand-written SPICE on the kit's sg13_lv devices, the calibration logic is SystemVerilog, and the
-two are simulated together in ngspice through d_cosim and Icarus.
+two are simulated together in ngspice through d_cosim and Icarus. The core (both trim cells,
+both output stages and the detector) is drawn by a klayout script and simulated from Magic's
+extraction.
 
 ```
         50 Ω                                                          off-core combiner
@@ -21,115 +23,182 @@ in_b ─/\/\─► limiter ─► trim_delay ◄─ trim ─► output_stage ─
 
 ## Ports
 
-| Port | Direction | Description |
-|---|---|---|
-| in_a, in_b | input | rail-to-rail carriers from a 50 Ω source with 30 ps edges; A leads B by 180 - 2θ degrees |
-| clk | input | control clock, 153 MHz, asynchronous to the carriers |
-| rst_n | input | reset, asserted low asynchronously, released through a two-flop synchroniser |
-| rf | output | RF power into 50 Ω, through the combiner |
-| done | output | high once calibration has finished |
-| trim[4:0] | output | branch B's trim code; 00000 or 11111 at done means the skew exceeded the range |
-| vdd, vss | supply | 1.2 V (1.08 to 1.32 V), -40 to 125 °C |
+The analog top is the subcircuit `eldrix` in cells/eldrix.spice (limiters and core). The
+combiner is a separate subcircuit (cells/combiner.spice) that sits off the core, and the
+calibration logic is the module `eldrix_cal` in rtl/eldrix_cal.sv. The benches join them as
+benches/stage.inc shows.
+
+| Port | Lives in | Direction | Description |
+|---|---|---|---|
+| in_a, in_b | eldrix | input | rail-to-rail carriers from a 50 Ω source with 30 ps edges; A leads B by 180 - 2θ degrees |
+| out_a, out_b | eldrix | output | the branch outputs, into the combiner's two inputs |
+| t0 to t4 | eldrix | input | branch B's trim code, from eldrix_cal's trim[4:0] through buffers |
+| early | eldrix | output | the detector's decision, high while B is early, to eldrix_cal |
+| rf | combiner | output | RF power into 50 Ω |
+| clk | eldrix_cal | input | control clock, 153 MHz, asynchronous to the carriers |
+| rst_n | eldrix_cal | input | reset, asserted low asynchronously, released through a two-flop synchroniser |
+| done | eldrix_cal | output | high once calibration has finished |
+| trim[4:0] | eldrix_cal | output | branch B's trim code; 00000 or 11111 at done means the search reached a range end |
+| vdd, vss | eldrix | supply | 1.2 V (1.08 to 1.32 V), -40 to 125 °C |
 
 The carrier source must hold θ = 90 (carriers in phase) while done is low. The logic waits three
 control cycles after the reset synchroniser before it decides the first bit, so the carriers must be
-in phase, and the supply valid, from 25 ns after rst_n is released. done rises about 9.6 control
-cycles after release, and the code then holds until the next reset.
+in phase, and the supply valid, from 25 ns after rst_n is released. done rises 9.2 to 9.6 control
+cycles after release, depending on where the release falls in the clock period, and the code then
+holds until the next reset.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/eldrix.toml` of this design, simulated
-from the schematics (no layout is drawn yet), with the carriers, combiner, load and calibration
-logic in the loop. The null, back-off and calibration time come from the system bench, the power
-and efficiency from the power bench (which calibrates first), and the mismatch rows from eight
-fixed-seed samples at typical. The skew is the delay injected into carrier B.
+Every figure in the first table comes from one `make test` run in a clone of this design
+(both configurations), with the core simulated from its extraction (Magic, parallel fingers
+merged) and the limiters, combiner and calibration logic from their schematics and RTL. The null,
+back-off and calibration time come from the system bench, the power and efficiency from the power
+bench (which calibrates first), and the mismatch rows from eight fixed-seed samples at typical. The
+skew is the delay injected into carrier B. signoff labels these rows "on the schematic" because
+the limiters and combiner are not drawn.
 
 | Row | Limit | typical | slow_hot | slow_cold | fast_cold | Status |
 |---|---|---|---|---|---|---|
-| pout_peak, output power at θ = 90 | ≥ 11 dBm | 12.78 | 9.71 | 9.89 | 13.65 | missed |
-| eff_peak, efficiency at θ = 90 | ≥ 28% | 35.5 | 25.6 | 26.4 | 35.6 | missed |
-| eff_backoff, efficiency at θ = 30 | ≥ 15% | 14.3 | 16.6 | 18.6 | 11.8 | missed |
-| pdc_peak, DC power at θ = 90 | ≤ 60 mW | 53.4 | | | | met |
-| null at θ = 0, -8 ps / +8 ps | ≥ 30 dB | 24.3 / 24.3 | 9.6 / 12.9 | 8.8 / 12.0 | 32.3 / 38.1 | missed |
-| null_mismatch, 8 samples, both skews | ≥ 30 dB | 19.0 to 54.5 | | | | missed |
-| cal_cycles, reset release to done | ≤ 12 | 9.56 | 9.56 | 9.56 | 9.56 | met |
-| function_typical, P(θ = 90) / P(θ = 30), -8 / +8 ps | 4.5 to 7.5 dB | 6.26 / 6.26 | | | | met |
-| function, the same at every corner | 4.5 to 7.5 dB | 6.26 / 6.26 | 2.96 / 4.49 | 2.62 / 4.19 | 6.98 / 6.36 | missed |
-| limiter_stability, loop phase margin | ≥ 45° | 73.0 | 77.5 | 88.3 | 69.8 | met |
-| limiter_startup | ≤ 20 ns | 0.96 | 1.26 | 2.35 | 0.86 | met |
-| recal_code, code change after a reset pulse at θ = 30 | ≤ 1 | 0 | | | | met |
-| idle_power, carriers stopped | ≤ 3 mW | 0.51 (samples 0.40 to 0.65) | 0.21 | 0.04 | 1.40 | met |
+| pout_peak, output power at θ = 90 | ≥ 11 dBm | 13.04 | 11.17 | 11.52 | 13.77 | met |
+| eff_peak, efficiency at θ = 90 | ≥ 28% | 34.0 | 30.1 | 32.6 | 33.1 | met |
+| eff_backoff, efficiency at θ = 30 | ≥ 15% | 8.3 | 7.1 | 7.8 | 9.1 | missed |
+| pdc_peak, DC power at θ = 90 | ≤ 60 mW | 59.2 | | | | met |
+| null at θ = 0, -8 ps / +8 ps | ≥ 30 dB | 34.9 / 17.9 | 31.5 / 22.9 | 27.0 / 26.2 | 41.2 / 20.1 | missed |
+| null_mismatch, 8 samples, both skews | ≥ 30 dB | 15.96 to 45.57 | | | | missed |
+| cal_cycles, reset release to done | ≤ 12 | 9.24 | 9.24 | 9.24 | 9.24 | met |
+| function_typical, P(θ = 90) / P(θ = 30), -8 / +8 ps | 4.5 to 7.5 dB | 7.27 / 9.49 | | | | missed |
+| function, the same at every corner | 4.5 to 7.5 dB | 7.27 / 9.49 | 7.41 / 9.36 | 7.55 / 9.37 | 6.51 / 8.14 | missed |
+| limiter_stability, loop phase margin | ≥ 45° | 79.1 | 82.3 | 90.0 | 76.9 | met |
+| limiter_startup | ≤ 20 ns | 0.96 | 1.26 | 2.42 | 0.86 | met |
+| recal_code, code change after a reset pulse at θ = 30 | ≤ 1 | 0 (code 31 both times) | | | | met |
+| idle_power, carriers stopped | ≤ 3 mW | 0.68 (samples 0.47 to 1.05) | 0.27 | 0.04 | 1.93 | met |
+| final trim code, -8 / +8 ps | | 31 / 31 | 31 / 31 | 31 / 31 | 31 / 24 | |
 
-The model, logic bench, reset test and flow rows are not built yet. Stretch rows (null 36 dB,
-efficiency 20% at θ = 30) are missed. The final trim codes at typical are 15 (-8 ps) and 0 (+8 ps):
-the search follows the skew about one code a picosecond, but the detector balances about 8 ps of B delay
-short of the θ = 0 null, so the +8 ps case sits on the bottom of the range. At the slow corners the
-search ends at code 0 for both skews. The open items, with their reasons, are in `signoff/pending`,
-and the design failures behind them in doc/design_notes.rst.
+The drawn core alone (`signoff run signoff/core.toml`, same run) passes DRC and LVS and gives
+core_pout_peak, the extracted core with its limiters, combiner and load at θ = 90 and the trim at
+10000, of 13.10, 11.26, 11.66 and 13.79 dBm (limit 11 dBm). Its area is 39977 µm².
 
-The whole sign-off run, in `.ci/run` on a clean clone, took 25 minutes on 8 cores and 140
-CPU-minutes, so about 75 minutes are expected on 2 cores (estimated from the CPU time, not run).
-The system bench is most of it, at about 5 minutes for each of its 24 runs.
+The model, logic bench, reset test and flow rows are not built yet, and the stretch rows (null
+36 dB, efficiency 20% at θ = 30) are missed. The search ends at code 31 at nearly every corner and
+skew, and in one mismatch sample at 0: the drawn detector's latch is lopsided (its wiring couples
+the clock and the inputs onto one output far more than onto the other), so it reads B early
+whatever the skew, and the peak rows pass with the search at the range end. Even with a
+symmetric latch, the extracted trim cell moves B by only 0.8 ps a code, so -8 ps of skew falls
+outside the window at the slow corners. The efficiency at θ = 30 is out of reach for this output
+stage. The open items, with their reasons, are in `signoff/pending`, and the design failures
+behind them in doc/design_notes.rst. The same stage with the first-cut latch (1.5 µm precharge)
+ended at codes 31 and 0 at typical and at code 0 at both slow corners, and missed pout_peak and
+eff_peak at slow_hot (10.99 dBm, 27.9%) in a sign-off run that was stopped before its mismatch
+samples finished.
+
+### Calibration against skew
+
+`make skews` runs the system bench at typical with 0, -4 and +4 ps of skew (extracted core). The
+search ends at code 31 for all three, with nulls of 22.8, 27.0 and 20.0 dB (0, -4 and +4 ps), so it
+does not follow the skew today.
+
+### Crossed corners
+
+`make crossed` runs each block's short bench once, outside CI, at corners that cross the locked
+ones (sweeps/crossed.toml): ff at 125 °C and 1.08 V, ss devices with bcs passives at 125 °C and
+1.08 V, ff devices with wcs passives at -40 °C and 1.32 V, and slow_cold. These runs are from the
+schematic.
+
+| Block | fast_hot_low | slow_fast_passives | fast_slow_passives | slow_cold |
+|---|---|---|---|---|
+| limiter, phase margin and start-up | 79.4°, 0.86 ns | 84.1°, 1.14 ns | 74.7°, 0.92 ns | 90.0°, 2.42 ns |
+| trim_delay, LSB and window | 0.81 ps, -13.4 to +11.8 ps | 1.01 ps, -16.8 to +14.5 ps | 0.98 ps, -16.2 to +14.1 ps | 1.45 ps, -24.4 to +20.6 ps |
+| output_stage, Ron n/p and output into the peak load | 2.80 / 3.07 Ω, 11.4 dBm | 3.09 / 4.68 Ω, 10.6 dBm | 1.63 / 2.09 Ω, 14.6 dBm | 2.38 / 4.02 Ω, 11.4 dBm |
+| combiner, loss at θ = 90 | 0.92 dB | 0.92 dB | 1.15 dB | 1.15 dB |
+| null bench, null and alignment codes | 13.4, 10.1 | 20.3, 12.5 | 10.9, 9.7 | 21.3, 12.9 |
+| phase_detector, balance with ideal squares | no flip from -10 to +30 ps | no flip | +16.7 ps | no flip |
+
+What failed: the phase detector's own bench finds no balance within its range at fast_hot_low,
+slow_fast_passives and slow_cold, and balances 16.7 ps late at fast_slow_passives. These are
+listed in signoff/pending. The trim window at fast_hot_low (-13.4 to +11.8 ps) still holds the
+null code with ±8 ps of skew there (codes 3.5 to 23.2). The output stage's 10.6 dBm at
+slow_fast_passives is its block bench's single branch into the peak load, not a row. Every other
+block works at every crossing.
 
 ### Block benches
 
-These benches gate nothing. Each runs alone at the typical corner on the schematic
-(`signoff sim signoff/eldrix.toml BENCH --corner typical`), with real source impedances and each
-block loaded by its next stage.
+They gate no row, except the limiter bench, which gates limiter_stability and limiter_startup.
+Each runs alone at typical (`signoff sim signoff/eldrix.toml BENCH --corner typical`), with real
+source impedances and each block loaded by its next stage. The null and detector_stage benches
+run the whole stage with the core extracted, and the others run their block's schematic.
 
 | Block | Figure | Typical | Plan |
 |---|---|---|---|
-| limiter | loop phase margin | 73.0° | ≥ 45° |
-| limiter | start-up | 0.96 ns | ≤ 20 ns |
-| limiter | power, duty cycle | 0.35 mW, 50.3% | ≤ 0.8 mW |
-| trim_delay | LSB, range | 0.997 ps, 30.9 ps | 1.0 ps |
-| trim_delay | window around code 10000 | -17.2 to +13.7 ps | -16 to +15 ps |
-| trim_delay | worst DNL, monotonic | 0.18 LSB, yes | monotonic |
-| trim_delay | power | 0.44 mW | ≤ 0.5 mW |
-| output_stage | Ron NMOS, PMOS | 2.25 Ω, 3.48 Ω | about 2.9 Ω |
-| output_stage | switching charge, power | 3.63 pC, 10.7 mW | ≤ 8.3 mW |
-| output_stage | Ron × switching power | 30.6 mW·Ω | ≤ 24 mW·Ω |
-| output_stage | input capacitance | 28.6 fF | about 25 fF |
-| phase_detector | balance with ideal squares into 1 pF | -4.7 ps | |
-| phase_detector | decision time, 1 ps input | 79 ps (115 ps at slow_cold) | ≤ 204 ps at slow_cold |
-| phase_detector | power from vdd, from out_a and out_b | 0.79 mW, 0.47 mW | ≤ 0.5 mW |
+| limiter | loop phase margin, start-up | 79.1°, 0.96 ns | ≥ 45°, ≤ 20 ns |
+| limiter | power, duty cycle | 0.49 mW, 50.1% | ≤ 0.8 mW |
+| trim_delay | LSB, range | 1.00 ps, 31.0 ps | ≥ 1.07 ps |
+| trim_delay | window around code 10000 | -16.5 to +14.4 ps | ±16 ps |
+| trim_delay | worst DNL, monotonic | 0.20 LSB, yes | monotonic |
+| trim_delay | power | 1.11 mW | ≤ 0.5 mW |
+| output_stage | Ron NMOS, PMOS | 2.03 Ω, 3.16 Ω | about 2.9 Ω |
+| output_stage | drive power, switch power, a branch | 9.8 mW, 18.4 mW | drive ≤ 5 mW |
+| output_stage | output into the peak branch load | 13.04 dBm | |
+| output_stage | input capacitance | 31.2 fF | about 25 fF |
+| phase_detector | balance with ideal squares into 1 pF | -1.19 ps | |
+| phase_detector | decision time, 1 ps from the balance | 86.5 ps | ≤ 204 ps |
+| phase_detector | power from vdd, from out_a and out_b | 1.09 mW, 0.50 mW | ≤ 0.5 mW |
 | combiner | section transfer ratio, phase difference | 1.000, 0.000° | within 1% and 0.5° |
-| combiner | compensation at out_a, out_b | +29.8 mS, -29.9 mS | ±30 mS |
-| combiner | loss at θ = 90 | 1.33 dB | ≤ 1 dB |
-| combiner | DC current from out_a to out_b | 0 | 0 |
+| combiner | net susceptance at out_a, out_b (θ = 90) | +25.1 mS, -25.2 mS | ±30 mS |
+| combiner | loss at θ = 90, at θ = 30 | 1.02 dB, 1.84 dB | ≤ 1 dB at θ = 90 |
+| null (extracted core) | null code at θ = 0, alignment code at θ = 90 | 16.8, 12.8 (step 4.0 codes) | window centre 15.5 |
+| detector_stage (extracted core) | balance at code 16 | no flip from -16 to +16 ps | null code + ½ LSB |
 
-The detector's balance in its own bench differs from its balance in the stage, because there its
-inputs are the real output nodes (see doc/design_notes.rst).
+The phase detector's own bench finds no balance between -10 and +30 ps at slow_hot and slow_cold,
+and 3.2 ps at fast_cold, so its inputs' real shapes matter more than this bench can show. The
+detector_stage bench on the schematic gives the balance in the stage at every corner (doc/design_notes.rst).
+
+### Simulation time
+
+One system run of the extracted core at typical took 4.6 CPU-minutes (4.6 minutes of wall time)
+once the schedule was shortened and ngspice was kept at trtol 7 with d_cosim, against 9.5 minutes
+before. The whole `make test` above took 38 minutes of wall time on 8 cores and 210 CPU-minutes,
+while other simulations shared the machine, so about 110 minutes are expected on 2 cores
+(estimated from the CPU time, not run). The 24 system runs are about half of it.
 
 ## Running it
 
-The project needs ngspice 45 with d_cosim and Icarus Verilog 13 (with libvvp), the IHP SG13G2 kit
-under `$PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command.
-Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
-that failed is listed in `signoff/pending`.
+The project needs ngspice 45 with d_cosim, Icarus Verilog 13 (with libvvp), KLayout and Magic, the
+IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`, the project's
+sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
+that everything that failed is listed in `signoff/pending`.
 
-Run the stage at the typical corner and print its figures (power bench at θ = 90 and 30, system
-bench with -8 ps and +8 ps of skew). It takes about 12 minutes, and goes on past a missed row, since
-`signoff sim` judges each row of a bench at whatever point it runs (the θ = 30 run prints
-pout_peak as missed, for example):
-
-    make typical
-
-Run the tests, as CI does (the Fourier tests, then `signoff run signoff/eldrix.toml` whole):
+Run the tests, as CI does: the Python tests, the layout, its extraction, and both configurations
+side by side (`signoff/eldrix.toml` for the stage, `signoff/core.toml` for the drawn core):
 
     make test
 
-`make blocks` runs the block benches at one corner (`CORNER=slow_hot make blocks`). CI runs
-`.ci/run`, which installs what it uses, runs `make test` and prints `signoff/pending`.
+Other targets:
+
+| Target | What it runs |
+|---|---|
+| `make layout` | layout/core.py, which writes build/gds/core.gds |
+| `make extracted` | Magic's extraction of the core, with its parallel fingers merged (tools/merge_fingers.py) |
+| `make layout-png` | doc/core_layout.png from the GDS |
+| `make typical` | the power bench at θ = 90 and 30 and the system bench at -8 and +8 ps, at one corner (`CORNER=slow_hot`) |
+| `make blocks` | the block benches at one corner |
+| `make skews` | the system bench at typical with 0, -4 and +4 ps of skew, printing the final codes |
+| `make crossed` | each block's short bench at the crossed corners of sweeps/crossed.toml |
+
+`signoff sim` judges each row of a bench at whatever point it runs, so `make typical` prints
+pout_peak as missed for the θ = 30 run, and goes on past it. CI runs `.ci/run`, which installs what
+it uses, runs `make test` and prints `signoff/pending`.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | cells/ | one subcircuit a block: limiter, trim_delay, output_stage, phase_detector, combiner, and the levels above (core, eldrix) |
+| layout/ | core.py, which draws the core from the kit's PCells, and png.py, which draws its picture |
 | rtl/eldrix_cal.sv | calibration logic |
 | benches/ | ngspice testbenches; stage.inc is the whole stage with its carriers, combiner and logic |
-| tools/fourier.py | fundamental, output power and efficiency over the last ten carrier cycles of a window |
-| tests/ | pytest tests of the Fourier measurement |
-| signoff/ | sign-off configuration, the locked limits and the list of open items |
-| doc/ | design review findings and design notes |
+| tools/fourier.py | fundamental, output power, efficiency and the null fit over windows of carrier cycles |
+| tools/merge_fingers.py | writes each group of identical parallel fingers of the extracted core as one device |
+| tests/ | pytest tests of both tools, and the planted faults' patches (tests/faults) |
+| signoff/ | the two sign-off configurations, the locked limits and the list of open items |
+| sweeps/ | the crossed corners for `make crossed` |
+| doc/ | design review findings, design notes and the layout picture |
