@@ -209,7 +209,7 @@ Stuck at the slow corners in the stage
    codes 0 and 0 at slow_hot and 0 and 31 at slow_cold (-8 and +8 ps of skew), and the
    detector_stage bench (schematic, code 16) balanced at -13.75 ps of B delay at typical and
    -2.75 ps at fast_cold and found no flip within ±16 ps at the slow corners. The causes and
-   fixes are in the last three notes below.
+   fixes are in the three notes after "Kickback turned into hysteresis".
 
 Clock from a filtered copy of A
    Clocking the StrongARM directly from out_a put the sample near the top of the filtered wave,
