@@ -155,10 +155,15 @@ detector_stage bench on the schematic gives the balance in the stage at every co
 ### Simulation time
 
 One system run of the extracted core at typical took 4.6 CPU-minutes (4.6 minutes of wall time)
-once the schedule was shortened and ngspice was kept at trtol 7 with d_cosim, against 9.5 minutes
-before. The whole `make test` above took 38 minutes of wall time on 8 cores and 210 CPU-minutes,
-while other simulations shared the machine, so about 110 minutes are expected on 2 cores
-(estimated from the CPU time, not run). The 24 system runs are about half of it.
+on an otherwise quiet machine, once the schedule was shortened and ngspice was kept at trtol 7
+with d_cosim, against 9.5 minutes before. The `make test` run above took 38 minutes of wall time
+and 210 CPU-minutes on 8 cores while other simulations shared the machine. `.ci/run` on a clean
+clone of this design, with an empty HOME and nothing beside it, took 52 minutes and 305
+CPU-minutes on 8 cores, above the 30 minutes aimed at. With eight runs at once each system run
+took 7.9 to 8.8 minutes at typical and 11.6 at slow_cold, and the single recal run, which
+signoff starts last, ran alone for the last 15 minutes. Counted at the quiet machine's rate
+(about 170 CPU-minutes), two cores should take about 95 minutes; that is an estimate, not a
+run. The 24 system runs are about half of the total.
 
 ## Running it
 
