@@ -21,10 +21,7 @@ cdone source_done 0 1p
 .csparam carrier={freq}
 .csparam supply={vdd}
 .control
-* With d_cosim in the deck ngspice lowers trtol to 1 for the whole circuit. The default of 7
-* gives the same figures within 0.02 dB at typical in 0.7 of the time.
 set wr_singlescale
-set xtrtol=7
 set wr_vecnames
 tran 2p $&measure_end
 meas tran done_at when v(done)=$&supply/2 rise=1

@@ -27,10 +27,7 @@ cdone source_done 0 1p
 .csparam release={release}
 .csparam clock_period={clock_period}
 .control
-* With d_cosim in the deck ngspice lowers trtol to 1 for the whole circuit. The default of 7
-* gives the same figures within 0.02 dB at typical in 0.7 of the time.
 set wr_singlescale
-set xtrtol=7
 set wr_vecnames
 tran 2p $&theta0_end
 

@@ -340,8 +340,8 @@ Row parameter hidden in an include
 Stage runs slowed by the co-simulation
    With a d_cosim instance in a deck, ngspice lowers trtol from 7 to 1 for the whole circuit. A
    system run of the extracted core at typical took 9.5 CPU-minutes with the trapezoidal rule
-   and about twice that with gear, with the same figures. ``set xtrtol=7`` in the control
-   section and a shorter schedule (release just before a clock edge, carrier source following
+   and about twice that with gear, with the same figures. ``set xtrtol=7`` (in the [spice]
+   init of signoff/eldrix.toml) and a shorter schedule (release just before a clock edge, carrier source following
    done in 0.2 ns, 8 ns for each of theta = 30 and 0) cut it to 4.6 CPU-minutes, with null, power
    and back-off within 0.02 dB (system bench, typical, -8 ps). A 4 ps step limit saved nothing.
 

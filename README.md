@@ -200,7 +200,7 @@ it uses, runs `make test` and prints `signoff/pending`.
 | cells/ | one subcircuit a block: limiter, trim_delay, output_stage, phase_detector, combiner, and the levels above (core, eldrix) |
 | layout/ | core.py, which draws the core from the kit's PCells, and png.py, which draws its picture |
 | rtl/eldrix_cal.sv | calibration logic |
-| benches/ | ngspice testbenches; stage.inc is the whole stage with its carriers, combiner and logic |
+| benches/ | ngspice testbenches; stage.inc is the whole stage with its carriers, combiner and logic, and fixed_code.inc the stage at a fixed trim code with no logic |
 | tools/fourier.py | fundamental, output power, efficiency and the null fit over windows of carrier cycles |
 | tools/merge_fingers.py | writes each group of identical parallel fingers of the extracted core as one device |
 | tests/ | pytest tests of both tools, and the planted faults' patches (tests/faults) |
