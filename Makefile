@@ -6,7 +6,7 @@ CONFIGS := signoff/eldrix.toml signoff/core.toml
 BLOCK_BENCHES := limiter trim_delay output_stage phase_detector combiner
 CORNER ?= typical
 
-.PHONY: all rtl layout extracted layout-png test pytest signoff $(CONFIGS) typical blocks skews crossed clean
+.PHONY: all rtl layout extracted layout-png test pytest signoff $(CONFIGS) typical blocks skews crossed flow clean
 
 all: rtl
 
@@ -68,6 +68,10 @@ CROSSED := fast_hot_low,slow_fast_passives,fast_slow_passives,slow_cold
 crossed: rtl
 	status=0; for bench in $(BLOCK_BENCHES) null; do \
 	    $(SIGNOFF) sim sweeps/crossed.toml $$bench --corner $(CROSSED) -j 4 || status=1; done; exit $$status
+
+# The calibration logic through the OpenROAD flow, printing its violations and slacks
+flow:
+	flow/run.sh
 
 clean:
 	rm -rf build
