@@ -6,7 +6,8 @@ CONFIGS := signoff/eldrix.toml signoff/core.toml
 BLOCK_BENCHES := limiter trim_delay output_stage phase_detector combiner
 CORNER ?= typical
 
-.PHONY: all rtl layout extracted layout-png test pytest signoff $(CONFIGS) typical blocks skews crossed flow clean
+.PHONY: all rtl layout extracted layout-png test pytest signoff $(CONFIGS) typical blocks skews crossed
+.PHONY: flow model-params sweeps plots clean
 
 all: rtl
 
@@ -72,6 +73,31 @@ crossed: rtl
 # The calibration logic through the OpenROAD flow, printing its violations and slacks
 flow:
 	flow/run.sh
+
+# The model's parameters at every corner, from the model bench's block runs of the extracted core.
+# The copies in tests/cases feed the logic bench and the sweeps.
+MODEL_CORNERS := typical slow_hot slow_cold fast_cold
+MODEL_RUNS := build/signoff/eldrix.sim.model/spec/model
+model-params: extracted
+	-$(SIGNOFF) sim $(CONFIG) model --corner typical,slow_hot,slow_cold,fast_cold --samples 0 -j 4
+	for corner in $(MODEL_CORNERS); do \
+	    cp $(MODEL_RUNS)/$$corner/model.params tests/cases/model_$$corner.params || exit 1; done
+
+build/model/eldrix_model_run.vvp: model/eldrix_model.sv model/eldrix_model_run.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ $^
+
+# The model over theta, skew and detector offset at every corner, from the parameters in tests/cases
+sweeps: build/model/eldrix_model_run.vvp
+	mkdir -p build/sweeps
+	for corner in $(MODEL_CORNERS); do for sweep in theta skew search; do \
+	    vvp -n $< +params=tests/cases/model_$$corner.params +sweep=$$sweep \
+	        +out=build/sweeps/$${corner}_$$sweep.csv > /dev/null || exit 1; done; done
+	python3 tools/sweeps.py build/sweeps $(MODEL_CORNERS)
+
+# The datasheet's curves
+plots: sweeps
+	python3 tools/plots.py
 
 clean:
 	rm -rf build

@@ -319,6 +319,51 @@ Drawn latch decides one way
    pair. This is open. The drawn first-cut latch, with 1.5 µm precharge devices, ended at codes
    31 and 0 at typical instead (system bench, extracted, -8 and +8 ps).
 
+Real-number model
+-----------------
+
+model/eldrix_model.sv works at the carrier's fundamental. Each branch is a square of amplitude
+2·VDD/π, rounded by an edge time (sinc(πf·t_edge)), behind its switch resistance and its node
+capacitance, and the combiner is its two-port with the load, taken from an AC run. The model bench
+(tools/model_bench.py) fits these from block runs of the extracted core at each corner. The notes
+below are the fits that did not work, in the order they were tried, with the model's error at
+θ = 30 and code 16 against the whole stage (model bench).
+
+A linear source at the node
+   A Thevenin fit from the core with open outputs and into 20 Ω gave a source of 2.8 - j1.3 Ω,
+   which reads as 8.7 pF on the node. An open class-D node swings rail to rail whatever its
+   capacitance, and the stage's timing moves with its load, which no linear source can show. The
+   node capacitance now comes from an AC run of the stages held at either rail (807 fF at typical),
+   and the resistance and the square from the large-signal runs.
+
+Delays taken at θ = 90 only
+   With the squares' delays fitted in the whole stage at θ = 90, the model read 0.60 dB high at
+   θ = 30 at typical, and with them fitted into equal resistors, 0.28 dB low. The load current
+   moves the node while both switches are off, so each square's delay grows with its node's load
+   susceptance B, by kappa·B, with one kappa for both stages (0.07 ps/mS at fast_cold to
+   0.35 ps/mS at slow_cold). The network is solved again with the susceptances it gives until they
+   settle.
+
+Resistance from a resistive load at the slow corners
+   With the switch resistance and the edge fitted into 25 Ω (and the open node for the square's
+   size), the error was 0.50 dB at slow_hot and 0.90 dB at slow_cold, and into 50 Ω 0.42 and
+   0.80 dB. At θ = 30 each node drives a load with a large inductive part (84 + j55 Ω at A and
+   37 + j21 Ω at B, slow_cold), and that load's current helps the node across each transition, so
+   the square there is larger than the open node suggests. The core now runs into 45 Ω in series
+   with 2.27 nH, much like a branch's load at θ = 30, and the resistance is the one for which this
+   run and the whole stage at θ = 90 need the same square.
+
+Open-run figures before the limiters had started
+   The open run's node phasors and supply current were first taken over the four cycles that end
+   at 3.3 ns, before the limiters have started at slow_cold (2.4 ns, limiter bench), and B's delay
+   at code 16 was tied to that window. The model then read 0.57 dB low at slow_cold. They now
+   come from the run's own code 16 step, which ends at 24 ns.
+
+Code steps read too early
+   With two carrier cycles a code, the second cycle still moved by up to 0.67 ps after the large
+   steps (16 to 0, 7 to 8). With three cycles a code the third moves by less than 0.02 ps from a
+   fourth, so the bench holds each code for three cycles.
+
 Benches
 -------
 

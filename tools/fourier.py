@@ -64,9 +64,9 @@ def read_schedule(path):
     return found
 
 
-def _window(time, end, freq, cycles):
-    if cycles < CYCLES:
-        raise MeasurementError(f"a window needs at least {CYCLES} cycles, not {cycles}")
+def _window(time, end, freq, cycles, least=CYCLES):
+    if cycles < least:
+        raise MeasurementError(f"a window needs at least {least} cycles, not {cycles}")
     start = end - cycles / freq
     tolerance = 1e-3 / freq
     if start < time[0] - tolerance or end > time[-1] + tolerance:
@@ -86,9 +86,11 @@ def _integral(time, values, start, end):
     return np.trapezoid(samples, points) if hasattr(np, "trapezoid") else np.trapz(samples, points)
 
 
-def fundamental(time, values, freq, end, cycles=CYCLES):
-    """Phasor of the fundamental over the cycles that end at end: v = |p| cos(2 pi f t + angle(p))."""
-    start = _window(time, end, freq, cycles)
+def fundamental(time, values, freq, end, cycles=CYCLES, least=CYCLES):
+    """Phasor of the fundamental over the cycles that end at end: v = |p| cos(2 pi f t + angle(p)).
+
+    Power figures take ten settled cycles. A block run that steps a setting may take fewer (least)."""
+    start = _window(time, end, freq, cycles, least)
     omega = 2 * math.pi * freq
     dense = np.union1d(time, np.linspace(start, end, 64 * cycles + 1))
     wave = np.interp(dense, time, values)
@@ -98,8 +100,8 @@ def fundamental(time, values, freq, end, cycles=CYCLES):
     return complex(real, imag)
 
 
-def average(time, values, freq, end, cycles=CYCLES):
-    start = _window(time, end, freq, cycles)
+def average(time, values, freq, end, cycles=CYCLES, least=CYCLES):
+    start = _window(time, end, freq, cycles, least)
     return _integral(time, values, start, end) / (end - start)
 
 

@@ -1,0 +1,30 @@
+model block run: the core with each output into a DC-blocked series R-L, code 16
+* The model bench puts load, inductance and stop ahead of this line.
+.param freq=2.45e9 edge=37.5e-12 theta=90
+.include carriers.inc
+
+* code 16
+vt0 t0 0 0
+vt1 t1 0 0
+vt2 t2 0 0
+vt3 t3 0 0
+vt4 t4 0 {vdd}
+
+* loads, their blocks starting at the node's mean
+rload_a out_a series_a {load}
+lload_a series_a block_a {inductance}
+cblock_a block_a 0 100p
+rload_b out_b series_b {load}
+lload_b series_b block_b {inductance}
+cblock_b block_b 0 100p
+.ic v(block_a)={vdd/2} v(block_b)={vdd/2}
+
+.save v(out_a) v(out_b) i(vdd)
+.csparam stop={stop}
+.control
+set wr_singlescale
+set wr_vecnames
+tran 2p $&stop
+wrdata loaded.dat v(out_a) v(out_b) i(vdd)
+.endc
+.end
