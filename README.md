@@ -189,6 +189,7 @@ Other targets:
 | `make skews` | the system bench at typical with 0, -4 and +4 ps of skew, printing the final codes |
 | `make crossed` | each block's short bench at the crossed corners of sweeps/crossed.toml |
 | `make flow` | flow/run.sh, which takes eldrix_cal through the OpenROAD flow and times the routed block with OpenSTA at the slow and fast Liberty corners with a 5% derate. The flow bench (`signoff sim signoff/eldrix.toml flow --corner typical`) gave 0 violations, 2.28 ns of setup slack and 0.125 ns of hold slack, in 1.9 minutes of wall time and 2.2 CPU-minutes with 2 threads |
+| `make logic` | tools/logic_bench.sh, which builds and runs the logic bench of eldrix_cal around the model at its typical parameters (105 cases, skews of -20 to +20 ps times detector offsets of -2 to +2 ps) and the Icarus reset test. The logic bench (`signoff sim signoff/eldrix.toml logic --corner typical`) gave 0 failures and 0 unknown output bits in 4 seconds. In every case done came 10 rising edges after release, and the search ended 0 to 0.99 codes below the model's balance (clamped to 0 to 31) |
 
 `signoff sim` judges each row of a bench at whatever point it runs, so `make typical` prints
 pout_peak as missed for the θ = 30 run, and goes on past it. CI runs `.ci/run`, which installs what
