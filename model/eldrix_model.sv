@@ -240,17 +240,28 @@ module eldrix_model #(
     end
   endtask
 
-  // The code between 0 and 31 with the least output at theta = 0
+  // The code between 0 and 31 with the least output at theta = 0: the best whole code, then
+  // hundredths of a code within one code of it
   task automatic null_code(input real skew_ps, output real code);
-    real best, envelope, supply, trial;
+    real best, envelope, supply, trial, centre;
     integer step;
     best = -1.0;
-    for (step = 0; step <= 3100; step++) begin
-      trial = step / 100.0;
-      operate(0.0, skew_ps * 1e-12, trial, envelope, supply);
+    for (step = 0; step <= 31; step++) begin
+      operate(0.0, skew_ps * 1e-12, step, envelope, supply);
       if (best < 0.0 || envelope < best) begin
         best = envelope;
-        code = trial;
+        code = step;
+      end
+    end
+    centre = code;
+    for (step = -100; step <= 100; step++) begin
+      trial = centre + step / 100.0;
+      if (trial >= 0.0 && trial <= 31.0) begin
+        operate(0.0, skew_ps * 1e-12, trial, envelope, supply);
+        if (envelope < best) begin
+          best = envelope;
+          code = trial;
+        end
       end
     end
   endtask

@@ -2,7 +2,7 @@
 
 // Runs the model at one point or over a sweep, chosen by plusargs:
 //   +params=FILE +theta=30 +skew=0 +code=16 +offset=0   one point, as "name = value" lines
-//   +sweep=theta     output power, supply and efficiency against theta, at the searched code
+//   +sweep=theta     output power, supply and efficiency against theta, at +code
 //   +sweep=skew      the searched code, the balance and the null against skew
 //   +sweep=search    the searched code and the null over skews and detector offsets
 // A sweep writes its table to +out=FILE as comma-separated lines.
@@ -79,11 +79,10 @@ module eldrix_model_run;
       nodes(theta, skew, code);
 
     end else if (sweep == "theta") begin
-      model.search(skew, offset, searched);
       $fdisplay(sheet, "theta_deg,pout_dbm,supply_ma,eff_pct,code");
       for (step = 0; step <= 90; step++) begin
-        figures(step, skew, searched, dbm, milliamps, efficiency);
-        $fdisplay(sheet, "%0d,%.4f,%.4f,%.4f,%0d", step, dbm, milliamps, efficiency, searched);
+        figures(step, skew, code, dbm, milliamps, efficiency);
+        $fdisplay(sheet, "%0d,%.4f,%.4f,%.4f,%0d", step, dbm, milliamps, efficiency, $rtoi(code));
       end
 
     end else if (sweep == "skew") begin

@@ -2,7 +2,6 @@
 """The datasheet's curves (make plots): the model's sweeps at every corner with the transistor points
 of the model bench, and B's trim transfer from the block runs of the extracted core."""
 
-import csv
 import sys
 from pathlib import Path
 
@@ -17,23 +16,31 @@ from sweeps import SweepError, read_sweep  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["typical", "slow_hot", "slow_cold", "fast_cold"]
 SWEEPS = ROOT / "build" / "sweeps"
-RUNS = ROOT / "build" / "signoff" / "eldrix.sim.model" / "spec" / "values.csv"
+RUNS = ROOT / "build" / "signoff" / "eldrix.sim.model" / "spec" / "model"
 DOC = ROOT / "doc"
 STYLE = {"typical": "k-", "slow_hot": "r--", "slow_cold": "b-.", "fast_cold": "g:"}
 
 
 def transistor_points():
-    """The model bench's transistor figures at each corner, from signoff's values.csv of make model-params."""
-    if not RUNS.is_file():
-        raise SweepError(f"{RUNS}: no model bench run (make model-params)")
+    """The model bench's figures at each corner, from the command logs of make model-params."""
     points = {}
-    with open(RUNS, newline="") as handle:
-        for row in csv.DictReader(handle):
-            if row.get("bench") == "model":
-                points.setdefault(row["corner"], {})[row["figure"]] = float(row["value"])
-    missing = [corner for corner in CORNERS if corner not in points]
-    if missing:
-        raise SweepError(f"{RUNS}: no model bench figures at {', '.join(missing)}")
+    for corner in CORNERS:
+        log = RUNS / corner / "command.log"
+        if not log.is_file():
+            raise SweepError(f"{log}: no model bench run (make model-params)")
+        found = {}
+        for line in log.read_text().splitlines():
+            words = line.split(" = ")
+            if len(words) == 2:
+                try:
+                    found[words[0].strip()] = float(words[1])
+                except ValueError:
+                    raise SweepError(f"{log}: not a figure: {line[:60]}") from None
+        needed = [f"{kind}{angle}_transistor_{unit}" for kind, unit in (("pout", "dbm"), ("supply", "ma"))
+                  for angle in (30, 90)]
+        if any(name not in found for name in needed):
+            raise SweepError(f"{log}: lacks one of {', '.join(needed)}")
+        points[corner] = found
     return points
 
 
@@ -46,6 +53,16 @@ def delays(corner):
                 raise SweepError(f"{path}: {len(values)} delays, not 32")
             return [(value - values[16]) * 1e12 for value in values]
     raise SweepError(f"{path}: no delay_b line")
+
+
+def finish(figure, axes, xlabel, ylabel, title, name):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title, fontsize=9)
+    axes.legend(fontsize=7)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(DOC / name, dpi=100)
 
 
 def main():
@@ -89,25 +106,15 @@ def main():
         rows = skew[corner]
         axes.plot([row["skew_ps"] for row in rows], [row["null_db"] for row in rows], STYLE[corner], label=corner)
     axes.axhline(30, color="grey", linewidth=0.8)
-    axes.set_xlabel("injected skew (ps, B later)")
-    axes.set_ylabel("null at theta = 0 (dB)")
-    axes.set_title("model, after its own search with a detector of no offset", fontsize=9)
-    axes.legend(fontsize=7)
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(DOC / "null_skew.png", dpi=100)
+    finish(figure, axes, "injected skew (ps, B later)", "null at theta = 0 (dB)",
+           "model, after its own search with a detector of no offset", "null_skew.png")
 
     # trim transfer
     figure, axes = plt.subplots(figsize=(5, 3.2))
     for corner in CORNERS:
         axes.plot(range(32), trims[corner], STYLE[corner], marker=".", label=corner)
-    axes.set_xlabel("trim code")
-    axes.set_ylabel("B's delay from code 16 (ps)")
-    axes.set_title("extracted core, model bench block runs", fontsize=9)
-    axes.legend(fontsize=7)
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(DOC / "trim_transfer.png", dpi=100)
+    finish(figure, axes, "trim code", "B's delay from code 16 (ps)", "extracted core, model bench block runs",
+           "trim_transfer.png")
     return 0
 
 
