@@ -82,7 +82,7 @@ the bench or row that covers the finding in the project today.
        typical and 1.2 dB high at fast_cold.
      - serious
      - The model takes the combiner's two-port from an AC run of the combiner at the same corner.
-     - ``model_agreement`` (the model is not built yet and the row is pending).
+     - ``model_agreement`` (model bench, met at every corner: 0.02 to 0.34 dB).
    * - 10
      - With B leading, the theta = 30 load becomes 8 + j24 Ω and the efficiency drops to 12.4%.
      - serious
@@ -225,7 +225,8 @@ physics, by hand calculation.
      - serious
      - The search's end judged (within half an LSB plus 1 ps of the null code), the balance set at
        the null code plus half an LSB, hysteresis at most a quarter LSB and offset at most 0.6 ps.
-     - ``null_mismatch``; detector_stage bench. ``detector_offset`` is not built yet.
+     - ``null_mismatch``; detector_stage bench. The detector's offset over 8 samples is 3.65 ps
+       (1σ, phase_detector bench, schematic) and stays open as ``detector_offset``.
    * - 25
      - 30 minutes on 8 cores at the first cut's 70% use holds about 170 CPU-minutes; three more
        system runs and extraction would pass it.

@@ -8,7 +8,9 @@ search set a delay trim in branch B, so that the branches cancel at θ = 0. The 
 hand-written SPICE on the kit's sg13_lv devices, the calibration logic is SystemVerilog, and the
 two are simulated together in ngspice through d_cosim and Icarus. The core (both trim cells,
 both output stages and the detector) is drawn by a klayout script and simulated from Magic's
-extraction.
+extraction. A real-number SystemVerilog model (model/eldrix_model.sv), fitted at each corner to
+block runs of the extracted core, carries the full outphasing sweep and the search. The datasheet
+is doc/datasheet.rst.
 
 ```
         50 Ω                                                          off-core combiner
@@ -78,8 +80,7 @@ The drawn core alone (`signoff run signoff/core.toml`, same run) passes DRC and 
 core_pout_peak, the extracted core with its limiters, combiner and load at θ = 90 and the trim at
 10000, of 13.10, 11.26, 11.66 and 13.79 dBm (limit 11 dBm). Its area is 39977 µm².
 
-The model, logic bench, reset test and flow rows are not built yet, and the stretch rows (null
-36 dB, efficiency 20% at θ = 30) are missed. The search ends at code 31 at nearly every corner and
+The stretch rows (null 36 dB, efficiency 20% at θ = 30) are missed. The search ends at code 31 at nearly every corner and
 skew, and in one mismatch sample at 0: the drawn detector's latch is lopsided (its wiring couples
 the clock and the inputs onto one output far more than onto the other), so it reads B early
 whatever the skew, and the peak rows pass with the search at the range end. Even with a
@@ -168,8 +169,9 @@ run. The 24 system runs are about half of the total.
 ## Running it
 
 The project needs ngspice 45 with d_cosim, Icarus Verilog 13 (with libvvp), KLayout and Magic, the
-IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`, the project's
-sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
+IHP SG13G2 kit under `$PDK_ROOT`, OpenROAD and Yosys with OpenROAD-flow-scripts under `$FLOW_HOME`
+(its ihp-sg13g2 platform), Python 3 with NumPy and pytest (and Matplotlib for `make plots`), and
+`signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 that everything that failed is listed in `signoff/pending`.
 
 Run the tests, as CI does: the Python tests, the layout, its extraction, and both configurations
@@ -188,6 +190,9 @@ Other targets:
 | `make blocks` | the block benches at one corner |
 | `make skews` | the system bench at typical with 0, -4 and +4 ps of skew, printing the final codes |
 | `make crossed` | each block's short bench at the crossed corners of sweeps/crossed.toml |
+| `make model-params` | the model bench at the four corners, and its fitted parameters copied to tests/cases |
+| `make sweeps` | the model over θ, skew and detector offset at every corner, from the parameters in tests/cases, with a summary |
+| `make plots` | the datasheet's curves (doc/*.png) from the sweeps and the model bench's runs |
 | `make flow` | flow/run.sh, which takes eldrix_cal through the OpenROAD flow and times the routed block with OpenSTA at the slow and fast Liberty corners with a 5% derate. The flow bench (`signoff sim signoff/eldrix.toml flow --corner typical`) gave 0 violations, 2.28 ns of setup slack and 0.125 ns of hold slack, in 1.9 minutes of wall time and 2.2 CPU-minutes with 2 threads |
 | `make logic` | tools/logic_bench.sh, which builds and runs the logic bench of eldrix_cal around the model at its typical parameters (105 cases, skews of -20 to +20 ps times detector offsets of -2 to +2 ps) and the Icarus reset test. The logic bench (`signoff sim signoff/eldrix.toml logic --corner typical`) gave 0 failures and 0 unknown output bits in 4 seconds. In every case done came 10 rising edges after release, and the search ended 0 to 0.99 codes below the model's balance (clamped to 0 to 31) |
 
@@ -202,10 +207,15 @@ it uses, runs `make test` and prints `signoff/pending`.
 | cells/ | one subcircuit a block: limiter, trim_delay, output_stage, phase_detector, combiner, and the levels above (core, eldrix) |
 | layout/ | core.py, which draws the core from the kit's PCells, and png.py, which draws its picture |
 | rtl/eldrix_cal.sv | calibration logic |
+| model/ | the real-number model (eldrix_model.sv) and a top that runs it at a point or over a sweep |
+| flow/ | the OpenROAD flow of eldrix_cal (run.sh), its constraints and its timing and check scripts |
 | benches/ | ngspice testbenches; stage.inc is the whole stage with its carriers, combiner and logic, and fixed_code.inc the stage at a fixed trim code with no logic |
 | tools/fourier.py | fundamental, output power, efficiency and the null fit over windows of carrier cycles |
 | tools/merge_fingers.py | writes each group of identical parallel fingers of the extracted core as one device |
-| tests/ | pytest tests of both tools, and the planted faults' patches (tests/faults) |
+| tools/model_bench.py | the model bench: block runs of benches/model/ at one corner, the model's fit and its comparison with the transistors |
+| tools/sweeps.py, tools/plots.py | the summary of the model's sweeps and the datasheet's curves |
+| tools/logic_bench.sh | builds and runs the logic bench and the reset test (tests/logic) |
+| tests/ | pytest tests of the tools, the model and the logic bench, the testbenches of eldrix_cal (tests/logic), the model's parameters at each corner and small test inputs (tests/cases), and the planted faults' patches (tests/faults) |
 | signoff/ | the two sign-off configurations, the locked limits and the list of open items |
 | sweeps/ | the crossed corners for `make crossed` |
-| doc/ | design review findings, design notes and the layout picture |
+| doc/ | the datasheet with its curves, design review findings, design notes and the layout picture |
