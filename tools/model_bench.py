@@ -394,6 +394,8 @@ def main(argv=None):
         "supply30_transistor_ma": supply * 1e3, "supply30_model_ma": model["supply_ma"],
         "search_code": model["search_code"], "null_code": model["null_code"], "null_db": model["null_db"],
     }
+    print("model bench: the core (output stages, trim cells, detector) is the extracted netlist; "
+          "the limiters and the combiner are schematics")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
