@@ -51,13 +51,15 @@ holds until the next reset.
 
 ## Results
 
-Every figure in the first table comes from one `make test` run in a clone of this design
-(both configurations), with the core simulated from its extraction (Magic, parallel fingers
-merged) and the limiters, combiner and calibration logic from their schematics and RTL. The null,
+Every figure in the first table comes from the release check (`signoff run --release` on both
+configurations in a clean clone of this design), with the core simulated from its extraction (Magic,
+parallel fingers merged) and the limiters, combiner and calibration logic from their schematics and
+RTL. Its figures equal those of the earlier `make test` run to the last digit printed. The null,
 back-off and calibration time come from the system bench, the power and efficiency from the power
 bench (which calibrates first), and the mismatch rows from eight fixed-seed samples at typical. The
 skew is the delay injected into carrier B. signoff labels these rows "on the schematic" because
-the limiters and combiner are not drawn.
+the limiters and combiner are not drawn. The model rows compare the model with the extracted core
+(model bench), and the logic and flow rows run eldrix_cal in Icarus and in the OpenROAD flow.
 
 | Row | Limit | typical | slow_hot | slow_cold | fast_cold | Status |
 |---|---|---|---|---|---|---|
@@ -74,7 +76,23 @@ the limiters and combiner are not drawn.
 | limiter_startup | ≤ 20 ns | 0.96 | 1.26 | 2.42 | 0.86 | met |
 | recal_code, code change after a reset pulse at θ = 30 | ≤ 1 | 0 (code 31 both times) | | | | met |
 | idle_power, carriers stopped | ≤ 3 mW | 0.68 (samples 0.47 to 1.05) | 0.27 | 0.04 | 1.93 | met |
+| model_agreement, model against transistors at θ = 30 | ≤ 0.5 dB | 0.06 | 0.25 | 0.34 | 0.02 | met |
+| trim_monotonic (own row), smallest trim step | ≥ 0 LSB | 0.33 | 0.41 | 0.35 | 0.29 | met |
+| logic_bench, failed checks around the model | 0 | 0 | | | | met |
+| logic_reset, unknown output bits in the reset test | 0 | 0 | | | | met |
+| flow_violations | 0 | 0 | | | | met |
+| flow_setup_slack, slow and fast Liberty, 5% derate | ≥ 0 ns | 2.28 | | | | met |
+| flow_hold_slack, slow and fast Liberty, 5% derate | ≥ 0 ns | 0.125 | | | | met |
 | final trim code, -8 / +8 ps | | 31 / 31 | 31 / 31 | 31 / 31 | 31 / 24 | |
+
+The three planted faults of the stage (B's compensation leg without its DC block, a decision of
+the wrong polarity in eldrix_cal, and one trim bank unit switched by the wrong bit) are each caught
+by their rows in the same run, and the core's fault (A's t4 tie without its via stack) by LVS.
+
+The release check ends in `SIGNOFF PASS` for the core and `SIGNOFF FAIL` for the stage, whose
+failures are the five rows still open (eff_backoff, null, null_mismatch, function_typical and
+function), so no release of the stage is cut. Without `--release` the same run ends in
+`SIGNOFF OPEN`.
 
 The drawn core alone (`signoff run signoff/core.toml`, same run) passes DRC and LVS and gives
 core_pout_peak, the extracted core with its limiters, combiner and load at θ = 90 and the trim at
@@ -157,14 +175,15 @@ detector_stage bench on the schematic gives the balance in the stage at every co
 
 One system run of the extracted core at typical took 4.6 CPU-minutes (4.6 minutes of wall time)
 on an otherwise quiet machine, once the schedule was shortened and ngspice was kept at trtol 7
-with d_cosim, against 9.5 minutes before. The `make test` run above took 38 minutes of wall time
-and 210 CPU-minutes on 8 cores while other simulations shared the machine. `.ci/run` on a clean
-clone of this design, with an empty HOME and nothing beside it, took 52 minutes and 305
-CPU-minutes on 8 cores, above the 30 minutes aimed at. With eight runs at once each system run
-took 7.9 to 8.8 minutes at typical and 11.6 at slow_cold, and the single recal run, which
-signoff starts last, ran alone for the last 15 minutes. Counted at the quiet machine's rate
-(about 170 CPU-minutes), two cores should take about 95 minutes; that is an estimate, not a
-run. The 24 system runs are about half of the total.
+with d_cosim, against 9.5 minutes before. The release check above, both configurations side by
+side after the layout and its extraction, took 65 minutes of wall time on 8 cores, well above the
+30 minutes aimed at. Its simulations and tools add up to 374 CPU-minutes, each counted from its
+start to its end while up to eight ran at once: 197 for the 24 system runs, 80 for the power runs,
+24 for the model bench, 22 for the planted trim fault (which runs the model bench again at every
+corner), 15 for the recal run and 2.3 for the flow. Before the model, logic and flow benches, a
+clean-clone `.ci/run` took 52 minutes and 305 CPU-minutes. Runs under eight-way load took about 1.8
+times their quiet time, so two cores should take about 105 to 115 minutes, close to the 120
+allowed. That is an estimate, not a run.
 
 ## Running it
 
