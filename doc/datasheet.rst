@@ -10,9 +10,9 @@ both output stages and the detector) is drawn. The limiters, the combiner and th
 logic (eldrix_cal) sit outside it.
 
 Every figure below names the run that made it and says whether it comes from the extracted core,
-a schematic or the model. "Run B" is the sign-off run that the README's results table records
-(``make test``, the core extracted, the limiters, combiner and logic from their schematics and
-RTL). "Model bench" is the ``make model-params`` run of the model bench, which simulates the
+a schematic or the model. "Release run" is the release check that the README's results table
+records (``signoff run --release`` on both configurations, the core extracted, the limiters,
+combiner and logic from their schematics and RTL). "Model bench" is the ``make model-params`` run of the model bench, which simulates the
 extracted core, the limiters and the combiner at code 16 and fits the model to them.
 
 Ports
@@ -44,7 +44,7 @@ is released the synchroniser takes two clock edges and the logic waits three mor
 decides the first bit, so the carriers must be in phase and the supply valid from 25 ns after the
 release. One bit is decided on each rising edge of clk from the detector's flag, which is taken on
 the falling edge. done rises with the last bit, 9.2 to 9.6 control cycles after the release
-depending on where it falls in the clock period (system bench, run B, and logic bench), and the
+depending on where it falls in the clock period (system bench, release run, and logic bench), and the
 code then holds until the next reset. After done the source may step θ freely. A reset pulse
 restarts the search, which again waits for θ = 90.
 
@@ -62,17 +62,17 @@ detector's balance is that of its own bench with ideal squares over eight sample
 ===============================================  =====  =====  =====  ====  ===============================
 Parameter                                        Min    Typ    Max    Unit  Run, netlist
 ===============================================  =====  =====  =====  ====  ===============================
-Output power at θ = 90                           11.17  13.04  13.77  dBm   power bench, run B, extracted
-Efficiency at θ = 90, drivers included           30.1   34.0   34.0   %     power bench, run B, extracted
-Efficiency at θ = 30 (missed, 15 specified)      7.1    8.3    9.1    %     power bench, run B, extracted
-DC power at θ = 90                                      59.2          mW    power bench, run B, extracted
-Null at θ = 0, ±8 ps (missed, 30 specified)      17.9          41.2   dB    system bench, run B, extracted
-The same over 8 mismatch samples (missed)        15.96         45.57  dB    system bench, run B, extracted
-P(θ = 90) / P(θ = 30), ±8 ps (missed)            6.51          9.49   dB    system bench, run B, extracted
-Clock cycles from release to done                9.24   9.24   9.24         system bench, run B, extracted
-Supply power, carriers stopped                   0.04   0.68   1.93   mW    idle bench, run B, extracted
-Limiter loop phase margin                        76.9   79.1   90.0   deg   limiter bench, run B, schematic
-Limiter start-up                                 0.86   0.96   2.42   ns    limiter bench, run B, schematic
+Output power at θ = 90                           11.17  13.04  13.77  dBm   power bench, release run, extracted
+Efficiency at θ = 90, drivers included           30.1   34.0   34.0   %     power bench, release run, extracted
+Efficiency at θ = 30 (missed, 15 specified)      7.1    8.3    9.1    %     power bench, release run, extracted
+DC power at θ = 90                                      59.2          mW    power bench, release run, extracted
+Null at θ = 0, ±8 ps (missed, 30 specified)      17.9          41.2   dB    system bench, release run, extracted
+The same over 8 mismatch samples (missed)        15.96         45.57  dB    system bench, release run, extracted
+P(θ = 90) / P(θ = 30), ±8 ps (missed)            6.51          9.49   dB    system bench, release run, extracted
+Clock cycles from release to done                9.24   9.24   9.24         system bench, release run, extracted
+Supply power, carriers stopped                   0.04   0.68   1.93   mW    idle bench, release run, extracted
+Limiter loop phase margin                        76.9   79.1   90.0   deg   limiter bench, release run, schematic
+Limiter start-up                                 0.86   0.96   2.42   ns    limiter bench, release run, schematic
 Output power at θ = 90, code 16                  11.19  13.09  13.79  dBm   model bench, extracted
 Output power at θ = 30, code 16                  4.48   6.22   7.32   dBm   model bench, extracted
 Trim step, mean of 31                            0.64   0.87   1.24   ps    model bench, extracted
