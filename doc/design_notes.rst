@@ -364,6 +364,15 @@ Code steps read too early
    steps (16 to 0, 7 to 8). With three cycles a code the third moves by less than 0.02 ps from a
    fourth, so the bench holds each code for three cycles.
 
+Calibration logic flow
+----------------------
+
+Flow stopped under make test
+   flow/run.sh passed when signoff ran it alone, but under ``make test`` the flow's own make
+   inherited MAKEFLAGS (-j2 and --output-sync) from ours and stopped at once with no rule for
+   2_1_floorplan.sdc, so CI's first run with the flow bench failed its three rows. The script now
+   clears MAKEFLAGS, MFLAGS and MAKELEVEL before it starts the flow.
+
 Benches
 -------
 

@@ -10,7 +10,10 @@ lib=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 
 fail() { echo "flow: $*" >&2; exit 1; }
 
-# The flow, run from the build folder so that nothing is written under FLOW_HOME
+# The flow, run from the build folder so that nothing is written under FLOW_HOME. Run from our
+# own make (make test), the flow's make would take its -j and --output-sync and lose the order
+# of its own steps, so it starts with none of the caller's make settings.
+unset MAKEFLAGS MFLAGS MAKELEVEL
 rm -rf "$work"
 mkdir -p "$work"
 make -C "$work" -f "$FLOW_HOME/Makefile" FLOW_HOME="$FLOW_HOME" WORK_HOME="$work" \
