@@ -122,3 +122,17 @@ def test_two_port_file_must_be_whole(tmp_path):
         model_bench.read_two_port(garbled)
     with pytest.raises(MeasurementError):
         model_bench.read_two_port(tmp_path / "absent.txt")
+
+
+def test_held_file_must_be_whole(tmp_path):
+    good = tmp_path / "held.txt"
+    good.write_text("cnode_a 8.06e-13\ncnode_b 8.01e-13\nron_small_a 2.42\n")
+    assert model_bench.read_held(good)["cnode_b"] == 8.01e-13
+    missing = tmp_path / "missing.txt"
+    missing.write_text("cnode_a 8.06e-13\n")
+    with pytest.raises(MeasurementError):
+        model_bench.read_held(missing)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("cnode_a 8.06e-13 fF\ncnode_b 8.01e-13\n")
+    with pytest.raises(MeasurementError):
+        model_bench.read_held(garbled)

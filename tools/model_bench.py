@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from fourier import MeasurementError, average, fundamental, power_dbm, read_waves  # noqa: E402
+from fourier import MeasurementError, average, fundamental, power_dbm, read_schedule, read_waves  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
@@ -172,20 +172,8 @@ def code_delays(waves, segments, freq=FREQ):
 
 
 def read_held(path):
-    """Node capacitance of each branch from the held stages' AC run."""
-    if not Path(path).is_file():
-        raise MeasurementError(f"{path}: no such file")
-    found = {}
-    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
-        words = line.split()
-        if not words:
-            continue
-        try:
-            if len(words) != 2:
-                raise ValueError
-            found[words[0]] = float(words[1])
-        except ValueError:
-            raise MeasurementError(f"{path}:{number}: expected 'name number', found {line.strip()[:60]}") from None
+    """Node capacitance of each branch from the held stages' AC run, 'name number' a line."""
+    found = read_schedule(path)
     for name in ("cnode_a", "cnode_b"):
         if not 0 < found.get(name, -1) < 1e-10:
             raise MeasurementError(f"{path}: no plausible {name} ({found.get(name)})")
@@ -316,9 +304,14 @@ def run_deck(template, folder, header, netlist, extra="", name=None):
 
 
 def run_model(folder, params, theta, code, skew=0.0, offset=0.0):
+    """The model at one point; it is built once in each run folder."""
     build = folder / "model.vvp"
-    sources = [ROOT / "model" / "eldrix_model.sv", ROOT / "model" / "eldrix_model_run.sv"]
-    subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(build)] + [str(s) for s in sources], check=True)
+    if not build.is_file():
+        sources = [ROOT / "model" / "eldrix_model.sv", ROOT / "model" / "eldrix_model_run.sv"]
+        compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(build)] + [str(s) for s in sources],
+                                  capture_output=True, text=True)
+        if compiled.returncode != 0:
+            raise MeasurementError(f"the model does not compile: {compiled.stderr.strip()[-200:]}")
     result = subprocess.run(["vvp", "-n", str(build), f"+params={params}", f"+theta={theta}", f"+code={code}",
                              f"+skew={skew}", f"+offset={offset}"],
                             capture_output=True, text=True)

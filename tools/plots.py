@@ -11,6 +11,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+from fourier import MeasurementError  # noqa: E402
+from model_bench import parse_figures  # noqa: E402
 from sweeps import SweepError, read_sweep  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -28,14 +30,7 @@ def transistor_points():
         log = RUNS / corner / "command.log"
         if not log.is_file():
             raise SweepError(f"{log}: no model bench run (make model-params)")
-        found = {}
-        for line in log.read_text().splitlines():
-            words = line.split(" = ")
-            if len(words) == 2:
-                try:
-                    found[words[0].strip()] = float(words[1])
-                except ValueError:
-                    raise SweepError(f"{log}: not a figure: {line[:60]}") from None
+        found = parse_figures(log.read_text())
         needed = [f"{kind}{angle}_transistor_{unit}" for kind, unit in (("pout", "dbm"), ("supply", "ma"))
                   for angle in (30, 90)]
         if any(name not in found for name in needed):
@@ -71,7 +66,7 @@ def main():
         theta = {corner: read_sweep(SWEEPS / f"{corner}_theta.csv", "theta") for corner in CORNERS}
         skew = {corner: read_sweep(SWEEPS / f"{corner}_skew.csv", "skew") for corner in CORNERS}
         trims = {corner: delays(corner) for corner in CORNERS}
-    except (SweepError, OSError) as error:
+    except (SweepError, MeasurementError, OSError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
 
