@@ -50,11 +50,10 @@ $(CONFIGS):
 test: pytest
 	$(MAKE) signoff
 
-# The whole stage at one corner: power at theta = 90 and 30, then the system bench.
-# signoff sim exits non-zero on a missed row, and every figure should still print.
+# The whole stage at one corner: the power bench (theta = 90 and 30 in one run), then the system
+# bench. signoff sim exits non-zero on a missed row, and every figure should still print.
 typical: rtl extracted
-	-$(SIGNOFF) sim $(CONFIG) power --corner $(CORNER) --samples 0 --at theta=90
-	-$(SIGNOFF) sim $(CONFIG) power --corner $(CORNER) --samples 0 --at theta=30
+	-$(SIGNOFF) sim $(CONFIG) power --corner $(CORNER) --samples 0
 	-$(SIGNOFF) sim $(CONFIG) system --corner $(CORNER) --samples 0 --at skew=-8p,8p
 
 blocks: extracted

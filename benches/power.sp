@@ -1,35 +1,43 @@
-* eldrix output power and efficiency after calibration
-.param theta=90 b_skew=0
-.param measure_end=69n
-
-* B lags A by 180 - 2 theta once calibration is done
-.func offset_deg(t, done) {done * (180 - 2 * theta)}
+* eldrix output power and efficiency after calibration, at theta = 90 and then at theta = 30
+.param b_skew=0
 
 .include stage.inc
 
+* Source schedule, in seconds after the source saw done: theta = 90 (carriers in phase) for a
+* window, a 1 ns step to theta = 30 (B lags A by 120 degrees), and a second window there. Each
+* window starts once the output has settled within 0.02 dB a cycle (system bench, slow_hot).
+.param settle_done=2n settle_step=2.5n step=1n window={10 / freq}
+.param theta90_end={settle_done + window}
+.param theta30_from={theta90_end + step}
+.param theta30_end={theta30_from + settle_step + window}
+.param stop={done_by + theta30_end}
+.func ramp(x) {max(0, min(1, x / step))}
+.func offset_deg(since) {120 * ramp(since - theta90_end)}
+
 * Reset falls at 0.3 ns, because the logic needs an edge to leave its unknown state.
-* The carrier source follows done within 1 ns.
 vreset reset_n 0 pwl(0 {vdd} 200p {vdd} 300p 0 {release} 0 {release + 100p} {vdd})
-rdone done source_done 200
-cdone source_done 0 1p
+vfollow source_done done 0
 
 .save v(rf) i(vdd) v(done)
 
 * ngspice runs a deck twice when it has both .meas cards and a .control
 * section, so every measure is made in the control section.
-.csparam measure_end={measure_end}
+.csparam stop={stop}
 .csparam carrier={freq}
 .csparam supply={vdd}
+.csparam theta90_end={theta90_end}
+.csparam theta30_from={theta30_from}
+.csparam theta30_end={theta30_end}
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2p $&measure_end
-meas tran done_at when v(done)=$&supply/2 rise=1
-let settle_margin_ns = (measure_end - 10 / carrier - done_at) * 1e9
-print settle_margin_ns
-wrdata waves.dat v(rf) i(vdd)
+tran 2p $&stop
+wrdata waves.dat v(rf) i(vdd) v(done)
 echo "freq $&carrier" > windows.txt
 echo "vdd $&supply" >> windows.txt
-echo "measure_end $&measure_end" >> windows.txt
+echo "theta90_from 0" >> windows.txt
+echo "theta90_end $&theta90_end" >> windows.txt
+echo "theta30_from $&theta30_from" >> windows.txt
+echo "theta30_end $&theta30_end" >> windows.txt
 .endc
 .end

@@ -3,18 +3,28 @@
 .include ../cells/eldrix.spice
 
 .param freq=2.45e9 clock_period={1 / 153e6} edge=37.5e-12
-.param release=2e-9
+.param release=2e-9 first_edge=2.5n
+
+* done rises on the tenth clock edge after release, and crosses half the supply about 1.1 ns
+* after that edge. Benches stop a little after done_by plus their windows.
+.param done_by={first_edge + 9 * clock_period + 1.5n}
 
 vdd vdd 0 {vdd}
 
+* Time since the carrier source saw done, 1 V a ns. It starts as source_done, the done flag as the
+* source sees it (which the deck defines), passes half the supply, and falls back to zero within
+* about 0.1 ns once source_done falls.
+.func source_high() {0.5 * (1 + tanh(50 * (v(source_done) - vdd / 2)))}
+bsince_done 0 since_done i = 1m * source_high() - (1 - source_high()) * v(since_done) / 100
+csince_done since_done 0 1p
+
 * carriers
-* Each is a trapezoid of its own phase, 30 ps from 10% to 90%. B lags A by
-* offset_deg, which the deck defines from the schedule and from source_done,
-* the done flag as the carrier source sees it.
+* Each is a trapezoid of its own phase, 30 ps from 10% to 90%. B lags A by offset_deg,
+* which the deck defines as a function of the time since the source saw done, in seconds.
 .func fraction(x) {x - floor(x)}
 .func trapezoid(x) {max(0, min(1, min(fraction(x) / (edge * freq), (0.5 + edge * freq - fraction(x)) / (edge * freq))))}
 bcarrier_a source_a 0 v = {vdd} * trapezoid(freq * time)
-bcarrier_b source_b 0 v = {vdd} * trapezoid(freq * (time - b_skew) - offset_deg(time, v(source_done) / {vdd}) / 360)
+bcarrier_b source_b 0 v = {vdd} * trapezoid(freq * (time - b_skew) - offset_deg(v(since_done) * 1n) / 360)
 rsource_a source_a in_a 50
 rsource_b source_b in_b 50
 
@@ -23,7 +33,7 @@ xcombiner out_a out_b rf 0 combiner
 rload rf 0 50
 
 * calibration logic, its first clock edge just after release
-vclock clock 0 pulse(0 {vdd} 2.5n 100p 100p {clock_period / 2 - 100p} {clock_period})
+vclock clock 0 pulse(0 {vdd} {first_edge} 100p 100p {clock_period / 2 - 100p} {clock_period})
 xbuffer_early early_logic early vdd 0 sg13g2_buf_1
 ato_logic [clock reset_n early_logic] [clock_d reset_d early_d] to_logic
 .model to_logic adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=20p fall_delay=20p)

@@ -11,6 +11,12 @@ import numpy as np
 CYCLES = 10
 LOAD_OHM = 50.0
 
+# The least time from done, or from the end of a step of the source's angle, to the start of a
+# window. The output changes by under 0.01 dB a cycle across done, and is within 0.1 dB a cycle
+# 2 ns after a 1 ns step to theta = 30 (system bench, extracted core, slow_hot and typical).
+# The benches wait longer after a step: 2.5 ns, and 3 ns before the null.
+SETTLE = 2e-9
+
 
 class MeasurementError(Exception):
     pass
@@ -124,23 +130,82 @@ def _setting(schedule, name):
     return schedule[name]
 
 
-def power_figures(waves, schedule):
-    """Output power, DC power and efficiency over the last window of the power bench."""
-    time, freq, end = waves["time"], _setting(schedule, "freq"), _setting(schedule, "measure_end")
-    pout = power_dbm(fundamental(time, _column(waves, "v(rf)"), freq, end))
-    supply = -average(time, _column(waves, "i(vdd)"), freq, end) * _setting(schedule, "vdd")
+def done_rise(waves, vdd, rise=1):
+    """Time of the rise-th rising crossing of v(done) through half the supply, interpolated."""
+    time, done = waves["time"], _column(waves, "v(done)")
+    high = done > vdd / 2
+    edges = np.flatnonzero(~high[:-1] & high[1:])
+    if len(edges) < rise:
+        which = "never rose" if not len(edges) else f"rose {len(edges)} times, not {rise}"
+        raise MeasurementError(f"done {which} in the run, which ends at {time[-1] * 1e9:.3f} ns")
+    k = edges[rise - 1]
+    return time[k] + (vdd / 2 - done[k]) * (time[k + 1] - time[k]) / (done[k + 1] - done[k])
+
+
+def placed_windows(waves, schedule, names):
+    """The ends of the named windows, each placed from a measured rise of done.
+
+    The schedule gives, for a window NAME, the rise of done that it follows (NAME_done, 1 if
+    absent), when the source has settled at its angle (NAME_from, seconds after that rise) and
+    when the window ends (NAME_end, seconds after that rise). A window that would end past the
+    run, or that starts less than SETTLE after its angle was reached, is refused."""
+    time, freq, vdd = waves["time"], _setting(schedule, "freq"), _setting(schedule, "vdd")
+    ends = {}
+    for name in names:
+        rise = int(schedule.get(f"{name}_done", 1))
+        done = done_rise(waves, vdd, rise)
+        end = done + _setting(schedule, f"{name}_end")
+        start = end - CYCLES / freq
+        reached = done + _setting(schedule, f"{name}_from")
+        if end > time[-1] + 1e-3 / freq:
+            raise MeasurementError(f"done rose at {done * 1e9:.3f} ns, too late for the {name} window, which would end "
+                                   f"at {end * 1e9:.3f} ns, past the run's end at {time[-1] * 1e9:.3f} ns")
+        if start - reached < SETTLE - 1e-12:
+            since = "done" if reached == done else f"the source reached {name}"
+            raise MeasurementError(f"the {name} window starts {(start - reached) * 1e9:.3f} ns after {since}, "
+                                   f"less than the {SETTLE * 1e9:g} ns that the stage takes to settle")
+        ends[name] = end
+    return ends
+
+
+def power_figures(waves, schedule, names=("theta90", "theta30")):
+    """Output power, DC power and efficiency in each window after calibration."""
+    time, freq = waves["time"], _setting(schedule, "freq")
+    rf, supply_current = _column(waves, "v(rf)"), _column(waves, "i(vdd)")
+    found = {"done_ns": done_rise(waves, _setting(schedule, "vdd")) * 1e9}
+    for name, end in placed_windows(waves, schedule, names).items():
+        theta = name.removeprefix("theta")
+        found[f"{name}_start_ns"] = (end - CYCLES / freq) * 1e9
+        found.update({f"{key}{theta}_{unit}": value for (key, unit), value in
+                      _power(time, rf, supply_current, freq, end, _setting(schedule, "vdd")).items()})
+    return found
+
+
+def _power(time, rf, supply_current, freq, end, vdd):
+    pout = power_dbm(fundamental(time, rf, freq, end))
+    supply = -average(time, supply_current, freq, end) * vdd
     if supply <= 0:
         raise MeasurementError(f"the supply delivers no power ({supply * 1e3:.3g} mW)")
-    return {"pout_dbm": pout, "pdc_mw": supply * 1e3, "eff_pct": 100 * 10 ** (pout / 10) * 1e-3 / supply}
+    return {("pout", "dbm"): pout, ("pdc", "mw"): supply * 1e3, ("eff", "pct"): 100 * 10 ** (pout / 10) * 1e-3 / supply}
 
 
-def window_figures(waves, schedule, thetas):
-    """Output at each theta after calibration, from the window that ends at theta<N>_end, and the back-off and null."""
+def fixed_power_figures(waves, schedule):
+    """Output power, DC power and efficiency over the last window of a run with no calibration."""
+    figures = _power(waves["time"], _column(waves, "v(rf)"), _column(waves, "i(vdd)"), _setting(schedule, "freq"),
+                     _setting(schedule, "measure_end"), _setting(schedule, "vdd"))
+    return {f"{key}_{unit}": value for (key, unit), value in figures.items()}
+
+
+def window_figures(waves, schedule, names):
+    """Output in each window after calibration, and the back-off and null where their windows are there."""
     time, freq, rf = waves["time"], _setting(schedule, "freq"), _column(waves, "v(rf)")
-    found = {f"p{theta}_dbm": power_dbm(fundamental(time, rf, freq, _setting(schedule, f"theta{theta}_end"))) for theta in thetas}
-    if 30 in thetas:
+    found = {"done_ns": done_rise(waves, _setting(schedule, "vdd")) * 1e9}
+    for name, end in placed_windows(waves, schedule, names).items():
+        found[f"{name}_start_ns"] = (end - CYCLES / freq) * 1e9
+        found[f"p{name.removeprefix('theta')}_dbm"] = power_dbm(fundamental(time, rf, freq, end))
+    if "p30_dbm" in found and "p90_dbm" in found:
         found["backoff_db"] = found["p90_dbm"] - found["p30_dbm"]
-    if 0 in thetas:
+    if "p0_dbm" in found:
         found["null_db"] = found["p90_dbm"] - found["p0_dbm"]
     return found
 
@@ -200,8 +265,9 @@ def read_null_runs(folder, schedule):
 
 BENCHES = {
     "power": power_figures,
-    "system": lambda waves, schedule: window_figures(waves, schedule, (90, 30, 0)),
-    "recal": lambda waves, schedule: window_figures(waves, schedule, (90, 0)),
+    "core_power": fixed_power_figures,
+    "system": lambda waves, schedule: window_figures(waves, schedule, ("theta90", "theta30", "theta0")),
+    "recal": lambda waves, schedule: window_figures(waves, schedule, ("theta30", "theta90")),
 }
 
 
