@@ -25,7 +25,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 layout: build/gds/core.gds
 
-build/gds/core.gds: layout/core.py cells/core.spice cells/trim_delay.spice cells/output_stage.spice cells/phase_detector.spice
+build/gds/core.gds: layout/core.py layout/wiring.py cells/core.spice cells/trim_delay.spice cells/output_stage.spice cells/phase_detector.spice
 	$(KLAYOUT) -r layout/core.py
 
 # Magic's extraction of the core, with each group of parallel fingers written as one device with

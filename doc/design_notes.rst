@@ -419,10 +419,8 @@ to out_a and out_b are mirror images about the core's centre line. A branch is o
 the vss rail at the bottom, mirrored PMOS under the vdd rail at the top, and between them a
 channel of metal3 tracks, one a net, joined to the gate pads and drain bars by metal4 stubs. From
 the centre out come the trim cell's two stages (driver, rppd and inverter each), the output
-stage's six inverters and the switches. The output bus is TopMetal1 over the channel beside the
-switches. It is fed by metal2 to metal5 stacks along both switches' drain bars and runs out to
-the core's edge. out reaches the detector on a metal5 line over the channel's top track, which
-is kept free, so that no metal3 track runs under it.
+stage's six inverters and the switches. out reaches the detector on a metal5 line over the
+channel's free track, so that no metal3 track runs under it.
 
 Each trim stage has its own bank under the vss rail, with the bank's riser straight below the
 stage's bank track. The ctr2 track is stretched so that the second bank clears the first. B's
@@ -441,24 +439,79 @@ The phase detector is a row of the same kind between the branches, on the same v
 A's side on the left. Its input pair is split into halves in an A B B A array with the tail in
 the middle and a dummy at each end. Its filters, coupling caps and common-mode ladder sit over its
 vdd rail, A's filter on the left and B's on the right. The caps whose bottom plate is vss share
-one metal5 plate, which two metal5 straps feed from the vss rail. The detector's rows are taller
-than a branch's, so the branches' vdd rails step up to it at its ends.
+one metal5 plate, which two metal5 straps feed from the vss rail. The detector's row is taller than
+a branch needs, so the branches are drawn with their vdd rail at the detector's height and the
+rails meet end to end. The spare height goes to each branch's channel, where it deepens the drain
+block described below.
+
+Supply and output wiring
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The switch current goes straight up to pins over the switches, because Magic's extraction is
+capacitance only and no run would see resistance in the wiring. Under the NMOS switch the vss rail
+is deepened away from the row into a source bar 8 µm tall, which every source strip joins, and the
+bar is stacked from metal1 to a TopMetal2 strap with as many cuts as fit on every level. The PMOS
+switch has the same bar in its stretch of the vdd rail. The straps are the vdd and vss pins, one
+of each over each branch, where the chip's supply grid lands. The rails keep their own cuts and
+TopMetal1 pads elsewhere, stopping 0.25 µm short of the bars, and still carry the drive, the trim
+cells and the detector.
+
+On the output side the drain bars and the channel between them form one drain block, 5.9 µm tall,
+stacked from metal2 to metal5 with TopVia1 under a TopMetal1 bus 0.33 µm larger on each side. The
+out pin sits on the bus over the middle of the NMOS drains, because the NMOS has half the PMOS's
+cuts under it. The metal5 line to the detector runs into the block.
+
+The layout script prints the resistance of each path of each branch and stops with an error, and
+without writing the GDS, if one is over 0.1 Ω or cannot be computed. It measures the drawn shapes
+(cuts are counted in the GDS, and each bar, strap and bus is checked to be covered) and takes the
+kit's typical sheet and via values from its ITF file (libs.tech/parasitics/itf/sg13g2_typ.itf).
+Each figure is the drop at the worst finger, the one furthest from the pin, over the switch's whole
+current. The current is taken to leave the finger strips evenly along the bar, cross the bar in its
+lowest metal, rise evenly through every level of cuts and run along the strap or bus to the pin.
+A strip that gives off its current evenly drops half its resistance at the far end, or an eighth
+when it is fed in the middle (layout/wiring.py, tested in tests/test_wiring.py). The finger metal
+over the active belongs to the device and is not counted. Branches A and B print the same figures.
+
+From ``make layout`` (layout/core.py, kit typical values):
+
+======================== ================================ ========== =======================
+Path, each branch        Cuts a level                     Resistance Largest terms
+======================== ================================ ========== =======================
+vss pin to NMOS sources  1122 Via1 to Via4, 333 TopVia1,  0.081 Ω    TopVia2 17 mΩ, metal1
+                         64 TopVia2                                  across the bar 14 mΩ
+vdd pin to PMOS sources  2346 Via1 to Via4, 702 TopVia1,  0.050 Ω    strap 11 mΩ, TopVia2
+                         132 TopVia2                                 8 mΩ
+NMOS drains to out pin   768 Via2 to Via4, 259 TopVia1    0.072 Ω    Via2 to Via4 35 mΩ,
+                                                                     bus 11 mΩ
+PMOS drains to out pin   1608 Via2 to Via4, 539 TopVia1   0.080 Ω    bus 51 mΩ
+======================== ================================ ========== =======================
+
+Before, the pins sat at the core's centre line and each switch current ran about 60 squares of
+2.4 µm rail to them, about 0.9 Ω. Note that 0.1 Ω is met at the kit's typical values only. Its
+technology LEF gives higher values for a high-resistance corner (20 Ω a cut on Via1 to Via4
+against 9), and no file of the kit gives a temperature coefficient. A one-off run of the same
+computation with the LEF's values, outside the build, gives 0.150, 0.086, 0.126 and 0.113 Ω for
+the four paths above.
 
 The output and supply wiring uses the kit's DC current limits (from its technology LEF): 1 mA/µm
-on Metal1, 2 mA/µm on Metal2 to Metal5, 15 mA/µm on TopMetal1, 0.4 mA a via and 1.4 mA a
-TopVia1. Outside the detector a finger keeps the PCell's 0.16 µm metal1 alone wherever that
-carries its current (0.15 mA). The script takes each device's average current from the branch's
-flattened netlist: 16 mA for each switch, which is the NMOS switch's average in core_power at
-typical (schematic), and for a driver the charge of the gates it drives, at 2 fF per µm of gate
-width, 1.2 V and 2.45 GHz. A drain strip gets metal2 over the top of its length where metal1
-alone would carry more, and a source strip over the bottom. Where the two would overlap, as in
-the NMOS switch, the sources rise to metal3 through short metal2 pads instead, so that no drain
-and source metal2 run side by side.
+on Metal1, 2 mA/µm on Metal2 to Metal5, 15 mA/µm on TopMetal1, 16 mA/µm on TopMetal2, 0.4 mA a
+via, 1.4 mA a TopVia1 and 10 mA a TopVia2. Outside the detector a finger keeps the PCell's
+0.16 µm metal1 alone wherever that carries its current (0.15 mA). The script takes each device's
+average current from the branch's flattened netlist: 16 mA for each switch, which is the NMOS
+switch's average in core_power at typical (schematic), and for a driver the charge of the gates
+it drives, at 2 fF per µm of gate width, 1.2 V and 2.45 GHz. A drain strip gets metal2 over the
+top of its length where metal1 alone would carry more, and a source strip over the bottom. Where
+the two would overlap, as in the NMOS switch, the sources rise to metal3 through short metal2
+pads instead, so that no drain and source metal2 run side by side.
 
 ==================== ============================================== =====================
 Wiring               Metal                                          Width
 ==================== ============================================== =====================
-output bus           TopMetal1, on metal2 to metal5 drain bars       4.66 µm, 69 µm long
+output bus           TopMetal1, on a metal2 to metal5 drain block    6.56 µm, 66.2 µm long
+drain block          Metal2 to Metal5 with TopVia1                   5.9 µm, 64.5 µm long
+source bars          Metal1 to TopMetal2, the strap on top           8 µm, 31.8 µm long
+                                                                     (NMOS) and 66.5 µm
+                                                                     (PMOS)
 vdd and vss rails    Metal1 to Metal3, and TopMetal1                 2.4 µm
 NMOS switch fingers  Metal1, with metal2 on 71% of each drain and    0.22 µm each
                      metal3 on 71% of each source
@@ -466,14 +519,19 @@ PMOS switch fingers  Metal1, with metal2 on 39% of each drain and    0.22 µm ea
                      of each source
 ==================== ============================================== =====================
 
-The bus's TopMetal1 alone carries 70 mA and each rail about 48 mA. A switch averages 16 mA, so a
-drain strip carries about 0.52 mA in the NMOS and 0.25 mA in the PMOS.
+A switch averages 16 mA, so a drain strip carries about 0.52 mA in the NMOS and 0.25 mA in the
+PMOS. Its peak current is several times that. At the DC limits every level of cuts on the paths
+above holds at least 300 mA, each strap 128 mA on either side of its pin, and the bus's TopMetal1
+alone 98 mA, of which at most three quarters of a switch's current passes the pin. The lowest
+metal of the bars, where the strips join, holds 32 mA in the NMOS source bar and more in the
+others, twice the average. Each rail carries about 48 mA.
 
 ============ =========== ==============================================
 Port         Metal       Place
 ============ =========== ==============================================
-vss, vdd     TopMetal1   the rails across the core
-out_a, out_b TopMetal1   ends of the output buses, left and right
+vss, vdd     TopMetal2   straps over each branch's switches, vss over the
+                         NMOS and vdd over the PMOS (a pin a branch)
+out_a, out_b TopMetal1   output buses, over the middle of each NMOS switch
 in_a, in_b   Metal4      bottom edge, either side of the centre
 t0 to t4     Metal4      bottom edge, under B's first trim bank
 early        Metal3      the detector's early track
@@ -485,25 +543,37 @@ net counted), against the estimate the schematic carried:
 ================== ============ ==========================================
 Net                Extracted    Estimate
 ================== ============ ==========================================
-out_a, out_b       189 fF       110 fF (50 in the stage, 60 in the combiner)
-gate_p             86 fF        40 fF
-gate_n             46 fF        25 fF
-drive_p            35 fF        12 fF
-drive_n            20 fF        8 fF
-b                  23 fF        6 fF
-a                  7.7 fF       4 fF
-delayed            6.6 fF       3 fF
-bank1              16.9 fF      4 fF
-bank2              16.1 fF      4 fF
-centre_a           14.1 fF      2 fF
-centre_b           13.2 fF      2 fF
-ctr2               9.6 fF       2 fF
-middle             9.0 fF       1 fF
+out_a, out_b       191 fF       110 fF (50 in the stage, 60 in the combiner)
+gate_p             87 fF        40 fF
+gate_n             47 fF        25 fF
+drive_p            36 fF        12 fF
+drive_n            21 fF        8 fF
+b                  24 fF        6 fF
+a                  7.9 fF       4 fF
+delayed            6.8 fF       3 fF
+bank1              17.0 fF      4 fF
+bank2              16.3 fF      4 fF
+centre_a           14.3 fF      2 fF
+centre_b           13.3 fF      2 fF
+ctr2               9.8 fF       2 fF
+middle             9.2 fF       1 fF
 ================== ============ ==========================================
 
 Of each bank's wiring, 4.1 fF (bank1) and 3.6 fF (bank2) couple to the units' own bottom plates,
 0.19 fF for a unit inside the array and 0.32 fF for one in an end column, and about 9 fF is to
 vss. The two branches' figures agree within 1 fF.
+
+The supply and output wiring over the switches raised out_a from 188.3 to 190.9 fF and out_b from
+188.4 to 191.1 fF (every capacitor on the net in build/extracted/core.spice, summed, before and after), so the branches
+still agree within 0.2 fF. The TopMetal2 straps are 0.6 fF of it, since the same drawing with the
+bars stopped at TopMetal1 extracts 190.3 fF. The rest is the drain block and the taller branch row,
+whose longer stubs also add about 0.2 fF to every other net in the table.
+
+With this wiring, ``signoff run signoff/core.toml`` passes DRC and LVS and gives core_pout_peak
+(extracted core, trim at 10000) of 13.10, 11.26, 11.65 and 13.79 dBm at typical, slow_hot,
+slow_cold and fast_cold, against 13.10, 11.26, 11.66 and 13.79 dBm before and 11 dBm required. The
+extraction sees none of the resistance taken out, so these figures show only that the added
+capacitance costs nothing.
 
 Trim unit under the smallest MIM
    The trim cell's units were 1.14 × 1.14 µm, 1.2996 µm², under the kit's 1.30 µm² (MIM.f), and
@@ -612,6 +682,13 @@ Extracted core at the slow corners
    run to 7.98 dBm. With the cuts above and the output stage's four-stage drive, the extracted
    core gives 13.10 dBm at typical, 11.26 dBm at slow_hot, 11.66 dBm at slow_cold and 13.80 dBm at
    fast_cold in core_power (extracted, trim at 10000), against 11 dBm.
+
+Bus widened over the switches
+   A TopMetal1 bus widened to 15.1 µm, over both switches' fingers and to within 1.64 µm of the
+   rails' TopMetal1, halved the bus's part of the output paths, but out extracted 207 fF against
+   191 fF, most of the rise to vdd and vss. The bus stays 0.33 µm past the drain block. With the
+   out pin midway between the middles of the two switches the NMOS path came to 0.086 Ω, so the
+   pin moved over the middle of the NMOS drains, which gives 0.072 Ω, and 0.080 Ω for the PMOS.
 
 Layout builds at the same time
    Three copies of the project ran ``make layout`` at once, and one failed inside the kit's PCell

@@ -2,8 +2,12 @@
 
 import os
 import re
+import sys
 
 import klayout.db as db
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import wiring  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUTPUT = os.path.join(ROOT, "build", "gds", "core.gds")
@@ -14,8 +18,9 @@ LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0), "substrate": (40, 0),
     "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0), "via3": (49, 0),
     "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0), "topvia1": (125, 0), "topmetal1": (126, 0),
+    "topvia2": (133, 0), "topmetal2": (134, 0),
 }
-METALS = ["metal1", "metal2", "metal3", "metal4", "metal5", "topmetal1"]
+METALS = ["metal1", "metal2", "metal3", "metal4", "metal5", "topmetal1", "topmetal2"]
 
 # cut: (size, space, enclosure below, enclosure above); spaces are the kit's array values
 CUTS = {
@@ -25,8 +30,9 @@ CUTS = {
     "via3": (190, 290, 50, 50),
     "via4": (190, 290, 50, 50),
     "topvia1": (420, 420, 100, 420),
+    "topvia2": (900, 1060, 500, 500),
 }
-CUT_ABOVE = dict(zip(METALS, ["via1", "via2", "via3", "via4", "topvia1"]))
+CUT_ABOVE = dict(zip(METALS, ["via1", "via2", "via3", "via4", "topvia1", "topvia2"]))
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -290,6 +296,7 @@ class Row:
         self.reserved = []
         self.reaches = []
         self.ties = []
+        self.bars = {}
 
     def place(self, x, n=None, p=None, n_nets=(None, None), p_nets=(None, None), n_shift=0):
         self.columns.append((x, n, p, n_nets, p_nets, n_shift))
@@ -430,9 +437,16 @@ class Row:
             ptap(cell, self.left + 200, bottom + 300, self.right - 200, top - 300)
         else:
             ntap(cell, self.left + 400, bottom + 300, self.right - 400, top - 300)
-        stack(cell, (self.left, bottom, self.right, top), "metal1", "metal3")
-        rectangle(cell, "topmetal1", self.left, bottom, self.right, top)
+        for metal in ("metal1", "metal2", "metal3", "topmetal1"):
+            rectangle(cell, metal, self.left, bottom, self.right, top)
+
+        # a switch's source bar brings its own cuts, so the rail's stop short of it
+        bars = sorted(self.bars.get(net, []))
+        edges = [self.left] + [edge for low, high in bars for edge in (low - 250, high + 250)] + [self.right]
+        for low, high in zip(edges[0::2], edges[1::2]):
+            stack(cell, (low, bottom, high, top), "metal1", "metal3")
         crossing = [(low, high) for low, high, *span in self.reserved if not span or (span[0] < top and bottom < span[1])]
+        crossing += bars
         x = self.left + 200
         while x + 1400 < self.right - 200:
             if all(x + 1400 + 250 < low or high + 250 < x for low, high in crossing):
@@ -654,12 +668,16 @@ def row_bits(row):
 # tie of t4 to vdd at 1200. Each bank lies under the vss rail with its riser straight under its
 # stage's bank track. The ctr2 track stretches so that the second bank clears the first.
 #
-# The output bus is TopMetal1 over the channel, fed by metal2 to metal5 over both switches' drain
-# bars, and a metal5 line over the channel's free top track takes out to the detector.
+# The switch current runs straight up to the pins over the switches. Each switch's stretch of rail
+# is deepened away from the row into a source bar, stacked from metal1 to a TopMetal2 strap, which
+# is the supply pin. The drains rise into one block from the NMOS drain bar to the PMOS one across
+# the channel, stacked from metal2 to metal5 under a TopMetal1 bus, which holds the out pin. A
+# metal5 line over the channel's free track takes out to the detector.
 
 COLUMN_GAP = 1200
 SWITCH_SHIFT = 1000
 SWITCH_BAR = 1000
+SOURCE_BAR = 8000
 IN_RISER, TIE_RISER = 600, 1200
 BANK_GAP = 3000
 BANK_SPACING = 1500
@@ -800,29 +818,41 @@ def branch_cell():
         placed[net] = dict(bank, origin=origin, buses={bit: origin - value for bit, value in bank["buses"].items()})
         row.reserved += [(lane - 300, lane + 300)]
         row.reserved += [(x - 300, x + 300) for x in placed[net]["buses"].values()]
-    return row, lambda vdd_rail: finish_branch(cell, row, vdd_rail, switch_x, switch_n, switch_p, right, centre_riser, placed)
+    return row, lambda vdd_rail: finish_branch(cell, row, vdd_rail, switch_x, switch_n, switch_p, centre_riser, placed)
 
 
-def finish_branch(cell, row, vdd_rail, switch_x, switch_n, switch_p, right, centre_riser, banks):
+def finish_branch(cell, row, vdd_rail, switch_x, switch_n, switch_p, centre_riser, banks):
+    n_left, p_left = switch_x + SWITCH_SHIFT, switch_x
+    sources = {"n": (n_left + switch_n.sources[0] - 110, n_left + switch_n.sources[-1] + 110),
+               "p": (p_left + switch_p.sources[0] - 110, p_left + switch_p.sources[-1] + 110)}
+    row.bars = {"vss": [sources["n"]], "vdd": [sources["p"]]}
     row.build(vdd_rail)
-    n_bar = (switch_x + SWITCH_SHIFT + switch_n.drains[0] - 110, row.n_base + switch_n.drain_bottom,
-             switch_x + SWITCH_SHIFT + switch_n.drains[-1] + 110, row.n_base + switch_n.top)
-    p_bar = (switch_x + switch_p.drains[0] - 110, row.p_base - switch_p.top,
-             switch_x + switch_p.drains[-1] + 110, row.p_base - switch_p.drain_bottom)
+    n_bar = (n_left + switch_n.drains[0] - 110, row.n_base + switch_n.drain_bottom,
+             n_left + switch_n.drains[-1] + 110, row.n_base + switch_n.top)
+    p_bar = (p_left + switch_p.drains[0] - 110, row.p_base - switch_p.top,
+             p_left + switch_p.drains[-1] + 110, row.p_base - switch_p.drain_bottom)
 
-    # output bus: the drain bars up to metal5 and TopMetal1 over both, out to the edge
-    for bar in (n_bar, p_bar):
-        stack(cell, bar, "metal2", "metal5")
-        cuts(cell, "topvia1", *bar, 100, 100)
-    bus = (min(n_bar[0], p_bar[0]) - 330, n_bar[1] - 330, right, p_bar[3] + 330)
+    # source bars, each a stretch of its rail deepened outwards, up to a TopMetal2 strap
+    source_bars = {"n": (sources["n"][0], RAIL - SOURCE_BAR, sources["n"][1], RAIL),
+                   "p": (sources["p"][0], row.vdd_rail, sources["p"][1], row.vdd_rail + SOURCE_BAR)}
+    for box in source_bars.values():
+        stack(cell, box, "metal1", "topmetal2")
+
+    # drain block across the channel, TopMetal1 bus over it
+    block = (n_bar[0], n_bar[1], p_bar[2], p_bar[3])
+    stack(cell, block, "metal2", "metal5")
+    cuts(cell, "topvia1", *block, 100, 100)
+    bus = (min(n_bar[0], p_bar[0]) - 330, block[1] - 330, block[2] + 330, block[3] + 330)
     rectangle(cell, "topmetal1", *bus)
-    for bar in (n_bar, p_bar):
-        stack(cell, (bar[2], bar[1], right, bar[3]), "metal4", "metal5")
+
+    # The out pin sits over the middle of the NMOS drains. The NMOS path has half the PMOS's cuts,
+    # so it gets the shorter run along the bus.
+    out_x = 5 * ((n_bar[0] + n_bar[2]) // 10)
 
     # out to the corridor on metal5, over the free track
     y = row.free_y[0]
-    rectangle(cell, "metal5", -250, y - 150, p_bar[0] + 300, y + 150)
-    rectangle(cell, "metal5", p_bar[0], y - 150, p_bar[0] + 300, p_bar[1] + 100)
+    assert block[1] < y - 150 and y + 150 < block[3], (block, y)
+    rectangle(cell, "metal5", -250, y - 150, block[0] + 300, y + 150)
 
     # banks below the vss rail, mirrored so that each riser meets its lane
     top = -BANK_GAP
@@ -837,7 +867,9 @@ def finish_branch(cell, row, vdd_rail, switch_x, switch_n, switch_p, right, cent
         placed[net] = dict(bank, bottom=origin[1])
     return {"cell": cell, "row": row, "banks": placed, "bank_top": top,
             "bank_bottom": min(bank["bottom"] for bank in placed.values()),
-            "centre_riser": centre_riser, "right": right, "bus": bus}
+            "centre_riser": centre_riser, "bus": bus, "block": block, "out_x": out_x,
+            "sources": source_bars, "switches": {"n": switch_n, "p": switch_p},
+            "drains": {"n": (n_bar[0], n_bar[2]), "p": (p_bar[0], p_bar[2])}}
 
 
 # Phase detector
@@ -1109,8 +1141,11 @@ def core():
     half = detector_row.right
     detector_row.reach("a", -half)
     detector_row.reach("b", half)
-    vdd_rail = detector_row.natural_rail()
-    branch_rail = branch_row.natural_rail()
+
+    # One vdd rail height for the detector and the branches, so that the rails meet end to end. The
+    # lower row's spare height goes to its channel, which in a branch deepens the drain block.
+    vdd_rail = max(detector_row.natural_rail(), branch_row.natural_rail())
+    branch_rail = vdd_rail
     detector_row.build(vdd_rail)
     branch = finish(branch_rail)
 
@@ -1123,14 +1158,6 @@ def core():
     for strap in straps:
         stack(top, (strap - 600, 300, strap + 600, RAIL - 300), "metal3", "metal5")
         rectangle(top, "metal5", strap - 600, 300, strap + 600, vdd_rail + plate[1] + 600)
-
-    # the branches' vdd rails step up to the detector's beside its ends
-    low, high = sorted((vdd_rail, branch_rail))
-    for left in (half, -half - 2000):
-        stack(top, (left, low + RAIL, left + 2000, high + RAIL), "metal1", "metal3")
-        rectangle(top, "topmetal1", left, low, left + 2000, high + RAIL)
-        if high - low > RAIL + 1200:
-            stack(top, (left + 300, low + RAIL + 300, left + 1700, high - 300), "metal3", "topmetal1")
 
     # out lines of the branches onto the detector's a and b tracks
     out_y = branch["row"].free_y[0]
@@ -1214,18 +1241,119 @@ def core():
         rectangle(top, "metal4", half + x - 150, bottom, half + x + 150, first["bottom"] + 100)
         label(top, "metal4", bit, half + x, bottom + 150)
 
-    # supplies, outputs and the detector's decision
-    label(top, "topmetal1", "vss", 0, RAIL // 2)
-    label(top, "topmetal1", "vdd", 0, vdd_rail + RAIL // 2)
+    # supply pins on the straps over each branch's switches, out pins on the buses between them
+    pins = {}
     bus = branch["bus"]
-    for x, net in ((a_side(branch["right"] - 500), "out_a"), (half + branch["right"] - 500, "out_b")):
-        label(top, "topmetal1", net, x, (bus[1] + bus[3]) // 2)
+    for side, place in (("a", a_side), ("b", lambda x: half + x)):
+        for switch, net in (("n", "vss"), ("p", "vdd")):
+            left, low, right, high = branch["sources"][switch]
+            pins[side, net] = (place(5 * ((left + right) // 10)), 5 * ((low + high) // 10))
+            label(top, "topmetal2", net, *pins[side, net])
+        pins[side, "out"] = (place(branch["out_x"]), 5 * ((bus[1] + bus[3]) // 10))
+        label(top, "topmetal1", f"out_{side}", *pins[side, "out"])
+
+    # the detector's decision
     low, high = detector_row.spans["early"]
     label(top, "metal3", "early", high, detector_row.track_y["early"])
-    return top, branch, detector_row, half, vdd_rail
+    return top, branch, half, pins
+
+
+# Path resistance
+#
+# Each path is counted at its worst finger, the one furthest from the pin: the drop there over the
+# switch's whole current, with the current spread evenly over the bar's width and its cuts, then
+# carried along the strap or bus to the pin. A path starts where the finger strips leave the
+# active, since the finger metal over the active belongs to the device. Sheet and via values are
+# the kit's typical ones, read from libs.tech/parasitics/itf/sg13g2_typ.itf.
+
+ITF = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech", "parasitics", "itf", "sg13g2_typ.itf")
+KIT_NAMES = {"metal1": "Metal1", "metal2": "Metal2", "topmetal1": "TopMetal1", "topmetal2": "TopMetal2",
+             "via1": "Via1", "via2": "Via2", "via3": "Via3", "via4": "Via4", "topvia1": "TopVia1", "topvia2": "TopVia2"}
+PATH_LIMIT = 0.1
+STRIP = 220
+
+
+def drawn(cell, name, box):
+    return db.Region(cell.begin_shapes_rec_overlapping(layer(name), db.Box(*box)))
+
+
+def cut_count(cell, name, box):
+    return drawn(cell, name, box).inside(db.Region(db.Box(*box))).count()
+
+
+def require(cell, name, box):
+    if not (db.Region(db.Box(*box)) - drawn(cell, name, box)).is_empty():
+        raise wiring.WiringError(f"{name} does not cover {box}")
+
+
+def branch_paths(top, branch, side, place, pins, kit):
+    """Terms of the supply and output paths of one branch, in ohms."""
+    def placed(box):
+        low, high = sorted((place(box[0]), place(box[2])))
+        return low, box[1], high, box[3]
+
+    sheet = {name: kit[KIT_NAMES[name]] for name in ("metal1", "metal2", "topmetal1", "topmetal2")}
+    paths = {}
+
+    # pin down to the source bar and across it to the source strips
+    for switch, net, gap in (("n", "vss", N_GAP), ("p", "vdd", P_GAP)):
+        device = branch["switches"][switch]
+        box = placed(branch["sources"][switch])
+        left, bottom, right, top_ = box
+        for metal in ("metal1", "topmetal2"):
+            require(top, metal, box)
+        terms = [("strips", wiring.parallel(wiring.strip(sheet["metal1"], gap, STRIP), len(device.sources))),
+                 ("metal1", wiring.spread(sheet["metal1"], right - left, 0, top_ - bottom, 0))]
+        terms += [(cut, wiring.parallel(kit[KIT_NAMES[cut]], cut_count(top, cut, box)))
+                  for cut in ("via1", "via2", "via3", "via4", "topvia1", "topvia2")]
+        terms.append(("strap", wiring.spread(sheet["topmetal2"], top_ - bottom, left, right, pins[side, net][0])))
+        paths[f"{net} pin to {switch}mos sources"] = terms
+
+    # drain strips into the block, up to the bus and along it to the pin
+    bus, block = placed(branch["bus"]), placed(branch["block"])
+    out_x = pins[side, "out"][0]
+    for switch in ("n", "p"):
+        device = branch["switches"][switch]
+        low, high = sorted(place(x) for x in branch["drains"][switch])
+        region = (max(low, block[0]), block[1], min(high, block[2]), block[3])
+        require(top, "metal2", region)
+        require(top, "topmetal1", (min(low, out_x), bus[1], max(high, out_x), bus[3]))
+        terms = [("strips", wiring.parallel(wiring.strip(sheet["metal2"], DRAIN_GAP, STRIP), len(device.drains))),
+                 ("metal2", wiring.spread(sheet["metal2"], region[2] - region[0], 0, region[3] - region[1], 0))]
+        terms += [(cut, wiring.parallel(kit[KIT_NAMES[cut]], cut_count(top, cut, region)))
+                  for cut in ("via2", "via3", "via4", "topvia1")]
+        terms.append(("bus", wiring.spread(sheet["topmetal1"], bus[3] - bus[1], low, high, out_x)))
+        paths[f"{switch}mos drains to out_{side} pin"] = terms
+    return paths
+
+
+def report(top, branch, half, pins):
+    """Prints every path's resistance; returns the paths over the limit."""
+    kit = wiring.kit_values(ITF, ["Metal1", "Metal2", "TopMetal1", "TopMetal2"],
+                            ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"])
+    print(f"Path resistance at the worst finger (the one furthest from the pin, current spread evenly "
+          f"over each bar and its cuts), kit typical values from {ITF}, limit {PATH_LIMIT} ohm")
+    print("branch  path                          ohm    terms (mohm)")
+    over = []
+    for side, place in (("a", lambda x: -half - x), ("b", lambda x: half + x)):
+        for path, terms in branch_paths(top, branch, side, place, pins, kit).items():
+            value = wiring.total(terms)
+            print(f"{side:7} {path:29} {value:.3f}  " + " ".join(f"{name} {1000 * part:.1f}" for name, part in terms))
+            if value > PATH_LIMIT:
+                over.append(f"{side} {path} {value:.3f} ohm")
+    return over
 
 
 if __name__ == "__main__":
-    top, branch, detector_row, half, vdd_rail = core()
+    top, branch, half, pins = core()
+    try:
+        over = report(top, branch, half, pins)
+    except wiring.WiringError as error:
+        over = [f"cannot be computed ({error})"]
+    if over:
+        print(f"FAILED: path resistance over {PATH_LIMIT} ohm or not known: " + "; ".join(over))
+        if os.path.exists(OUTPUT):
+            os.remove(OUTPUT)
+        sys.exit(1)
     os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
     layout.write(OUTPUT)
