@@ -200,6 +200,7 @@ else
   let lsb = range/31
   let dnl = vecmax(abs(steps/lsb - 1))
   let smallest = vecmin(steps)
+  let step_min = smallest/lsb
   let monotonic = 0
   if smallest > 0
     let monotonic = 1
@@ -214,6 +215,7 @@ else
   echo "range_ps = $&range"
   echo "lsb_ps = $&lsb"
   echo "dnl_max_lsb = $&dnl"
+  echo "step_min_lsb = $&step_min"
   echo "monotonic = $&monotonic"
   echo "window_low_ps = $&window_low"
   echo "window_high_ps = $&window_high"
