@@ -43,8 +43,9 @@ While done is low the carrier source must hold θ = 90, that is both carriers in
 is released the synchroniser takes two clock edges and the logic waits three more cycles before it
 decides the first bit, so the carriers must be in phase and the supply valid from 25 ns after the
 release. One bit is decided on each rising edge of clk from the detector's flag, which is taken on
-the falling edge. done rises with the last bit, 9.2 to 9.6 control cycles after the release
-depending on where it falls in the clock period (system bench, release run, and logic bench), and the
+the falling edge. done rises with the last bit, on the tenth rising edge of clk after the
+release, so 9 to 10 control cycles after it depending on where the release falls in the clock
+period (logic bench; the system bench releases 0.5 ns before an edge and reads 9.24 cycles), and the
 code then holds until the next reset. After done the source may step θ freely. A reset pulse
 restarts the search, which again waits for θ = 90.
 

@@ -45,9 +45,10 @@ benches/stage.inc shows.
 
 The carrier source must hold θ = 90 (carriers in phase) while done is low. The logic waits three
 control cycles after the reset synchroniser before it decides the first bit, so the carriers must be
-in phase, and the supply valid, from 25 ns after rst_n is released. done rises 9.2 to 9.6 control
-cycles after release, depending on where the release falls in the clock period, and the code then
-holds until the next reset.
+in phase, and the supply valid, from 25 ns after rst_n is released. done rises on the tenth rising
+clock edge after release, so 9 to 10 control cycles after it, depending on where the release falls in
+the clock period, and the code then holds until the next reset. The benches release reset 0.5 ns
+before a clock edge and read 9.24 cycles, which includes the co-simulation's output delay.
 
 ## Results
 
