@@ -1,4 +1,4 @@
-output_stage: switch resistance, drive power, non-overlap and node fundamentals into the peak load
+output_stage: switch resistance, drive and ideal-ramp gate power, non-overlap and node fundamentals into the peak load
 .include ../cells/output_stage.spice
 
 .param freq=2.45e9 period={1/freq} edge=30p tend=12n
@@ -56,6 +56,35 @@ cload_detector_b load_b 0 {c_detector}
 xload load_a load_b load_rf 0 combiner
 rload_copy load_rf 0 50
 
+* Both branches' switches again, in phase, with every gate on an ideal 50 ps ramp from rail
+* to rail and into a combiner of their own. A branch's two gates switch together, as the drive
+* switches them. An ideal source returns on its falling edge what it gave on its rising one,
+* so each gate's pull-up is a current source copying the ramp's current from a supply of its
+* own while the ramp rises and stays high. That supply then gives the charge that a driver
+* would draw from vdd.
+.func pullup(t) {t - 100p - period * floor((t - 100p) / period) < period / 2 ? 1 : 0}
+vramp_n_a ideal_n_a 0 pulse(0 {vdd} 100p 50p 50p {period/2 - 50p} {period})
+vramp_p_a ideal_p_a 0 pulse(0 {vdd} 100p 50p 50p {period/2 - 50p} {period})
+vramp_n_b ideal_n_b 0 pulse(0 {vdd} 100p 50p 50p {period/2 - 50p} {period})
+vramp_p_b ideal_p_b 0 pulse(0 {vdd} 100p 50p 50p {period/2 - 50p} {period})
+bpullup_n_a gate_supply_n_a 0 i = {-i(vramp_n_a) * pullup(time)}
+bpullup_p_a gate_supply_p_a 0 i = {-i(vramp_p_a) * pullup(time)}
+bpullup_n_b gate_supply_n_b 0 i = {-i(vramp_n_b) * pullup(time)}
+bpullup_p_b gate_supply_p_b 0 i = {-i(vramp_p_b) * pullup(time)}
+vgate_n_a gate_supply_n_a 0 {vdd}
+vgate_p_a gate_supply_p_a 0 {vdd}
+vgate_n_b gate_supply_n_b 0 {vdd}
+vgate_p_b gate_supply_p_b 0 {vdd}
+videal_switch ideal_switch 0 {vdd}
+xideal_a ideal_n_a ideal_p_a ideal_out_a ideal_switch 0 output_switch
+xideal_b ideal_n_b ideal_p_b ideal_out_b ideal_switch 0 output_switch
+cideal_wiring_a ideal_out_a 0 {c_wiring}
+cideal_wiring_b ideal_out_b 0 {c_wiring}
+cideal_detector_a ideal_out_a 0 {c_detector}
+cideal_detector_b ideal_out_b 0 {c_detector}
+xideal_combiner ideal_out_a ideal_out_b ideal_rf 0 combiner
+rideal_load ideal_rf 0 50
+
 .csparam freq={freq}
 .csparam supply={vdd}
 .csparam period={period}
@@ -63,6 +92,7 @@ rload_copy load_rf 0 50
 .save v(out_a) v(out_b) v(rf) i(vdrive_a) i(vdrive_b) i(vswitch_a) i(vswitch_b) i(vinput_a)
 + v(gate_p_a) v(gate_n_a) v(gate_p_b) v(gate_n_b)
 + v(out_n) v(out_p) i(vload_a) i(vload_b)
++ i(vgate_n_a) i(vgate_p_a) i(vgate_n_b) i(vgate_p_b) i(videal_switch) v(ideal_rf)
 
 .control
 * Ron of each switch
@@ -120,6 +150,54 @@ if q_drive_a < 0 and q_drive_b < 0 and q_switch_a < 0 and q_switch_b < 0
   echo "switch_b_mw = $&switch_b_mw"
 else
   echo "power measures failed"
+end
+
+* Gate power with ideal ramps, and the drive against it
+let q_gate_n_a = 1
+let q_gate_p_a = 1
+let q_gate_n_b = 1
+let q_gate_p_b = 1
+meas tran q_gate_n_a integ i(vgate_n_a) from=$&t_start to=$&t_end
+meas tran q_gate_p_a integ i(vgate_p_a) from=$&t_start to=$&t_end
+meas tran q_gate_n_b integ i(vgate_n_b) from=$&t_start to=$&t_end
+meas tran q_gate_p_b integ i(vgate_p_b) from=$&t_start to=$&t_end
+if q_gate_n_a < 0 and q_gate_p_a < 0 and q_gate_n_b < 0 and q_gate_p_b < 0
+  let to_mw = -supply/(10*period)*1e3
+  let gate_a_mw = (q_gate_n_a + q_gate_p_a)*to_mw
+  let gate_b_mw = (q_gate_n_b + q_gate_p_b)*to_mw
+  let gate_n_pc = -q_gate_n_a/10*1e12
+  let gate_p_pc = -q_gate_p_a/10*1e12
+  echo "ideal_gate_a_mw = $&gate_a_mw"
+  echo "ideal_gate_b_mw = $&gate_b_mw"
+  echo "ideal_gate_n_pc = $&gate_n_pc"
+  echo "ideal_gate_p_pc = $&gate_p_pc"
+  if q_drive_a < 0 and q_drive_b < 0
+    let drive_over_gate = (q_drive_a + q_drive_b)/(q_gate_n_a + q_gate_p_a + q_gate_n_b + q_gate_p_b)
+    echo "drive_over_gate = $&drive_over_gate"
+  else
+    echo "drive over gate not computed: the drive measures failed"
+  end
+else
+  echo "ideal gate measures failed"
+end
+
+* Switch power and output of the pair behind ideal ramps
+let q_ideal_switch = 1
+let ci = 1
+let si = 1
+meas tran q_ideal_switch integ i(videal_switch) from=$&t_start to=$&t_end
+let cos_ideal = v(ideal_rf)*cos(omega*time)
+let sin_ideal = v(ideal_rf)*sin(omega*time)
+meas tran ci integ cos_ideal from=$&t_start to=$&t_end
+meas tran si integ sin_ideal from=$&t_start to=$&t_end
+if q_ideal_switch < 0 and abs(ci) + abs(si) < 1e-3
+  let ideal_switch_mw = -q_ideal_switch*supply/(10*period)*1e3
+  let ideal_rf_peak = 2/(10*period)*sqrt(ci^2 + si^2)
+  let ideal_rf_dbm = 10*log10(ideal_rf_peak^2/100/1m)
+  echo "ideal_switch_mw = $&ideal_switch_mw"
+  echo "ideal_rf_dbm = $&ideal_rf_dbm"
+else
+  echo "ideal switch measures failed"
 end
 
 * Input capacitance: charge drawn from the squaring inverter per cycle
