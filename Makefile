@@ -7,7 +7,7 @@ BLOCK_BENCHES := limiter trim_delay output_stage phase_detector combiner
 CORNER ?= typical
 
 .PHONY: all rtl layout extracted layout-png test pytest signoff $(CONFIGS) typical blocks skews crossed
-.PHONY: flow model-params sweeps plots logic clean
+.PHONY: flow model-params sweeps plots logic power-blocks clean
 
 all: rtl
 
@@ -98,6 +98,17 @@ sweeps: build/model/eldrix_model_run.vvp
 # The datasheet's curves
 plots: sweeps
 	python3 tools/plots.py
+
+# DC power of each block, RF power and efficiency at theta = 90 and 30, on the schematic, with the
+# trim at the whole code nearest each corner's schematic null code (null bench --schematic)
+POWER_BLOCKS_CODES := typical:12 slow_hot:18 slow_cold:21 fast_cold:11
+power-blocks:
+	status=0; for pair in $(POWER_BLOCKS_CODES); do corner=$${pair%:*}; code=$${pair#*:}; \
+	    $(SIGNOFF) sim $(CONFIG) power_blocks --corner $$corner --at code=$$code --schematic \
+	        --out build/power-blocks/$$corner || status=1; done; \
+	python3 tools/power_blocks.py --table \
+	    $(foreach pair,$(POWER_BLOCKS_CODES),build/power-blocks/$(firstword $(subst :, ,$(pair)))/spec/power_blocks/*) \
+	    || status=1; exit $$status
 
 # Logic bench of eldrix_cal around the model, and its reset test, in Icarus
 logic:

@@ -212,6 +212,7 @@ Other targets:
 | `make model-params` | the model bench at the four corners, and its fitted parameters copied to tests/cases |
 | `make sweeps` | the model over θ, skew and detector offset at every corner, from the parameters in tests/cases, with a summary |
 | `make plots` | the datasheet's curves (doc/*.png) from the sweeps and the model bench's runs |
+| `make power-blocks` | the power_blocks bench on the schematic at the four corners, with the trim at the whole code nearest each corner's schematic null code: the DC power of each block, the RF power into the combiner and into 50 Ω, the efficiency and the node phase of B against A, at θ = 90 and 30, then a table of the four corners |
 | `make flow` | flow/run.sh, which takes eldrix_cal through the OpenROAD flow and times the routed block with OpenSTA at the slow and fast Liberty corners with a 5% derate. The flow bench (`signoff sim signoff/eldrix.toml flow --corner typical`) gave 0 violations, 2.28 ns of setup slack and 0.125 ns of hold slack, in 1.9 minutes of wall time and 2.2 CPU-minutes with 2 threads |
 | `make logic` | tools/logic_bench.sh, which builds and runs the logic bench of eldrix_cal around the model at its typical parameters (105 cases, skews of -20 to +20 ps times detector offsets of -2 to +2 ps) and the Icarus reset test. The logic bench (`signoff sim signoff/eldrix.toml logic --corner typical`) gave 0 failures and 0 unknown output bits in 4 seconds. In every case done came 10 rising edges after release, and the search ended 0 to 0.99 codes below the model's balance (clamped to 0 to 31) |
 
