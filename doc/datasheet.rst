@@ -95,6 +95,57 @@ follow from that code rather than from the skew. The efficiency at θ = 30 is ou
 output stage. The reasons, with the attempts made, are in doc/design_notes.rst and the open items
 in signoff/pending.
 
+Power by block
+--------------
+
+``make power-blocks`` runs the stage on the schematic with each block on a supply of its own.
+The limiters, trim cells, drives, switches and detector are wired as in eldrix and the core, with
+their wire-load capacitors, and drive the combiner and 50 Ω from carriers with 30 ps edges. The trim is
+held at the whole code nearest each corner's null code on the schematic (null bench with
+``--schematic``: 11.73, 17.63, 21.27 and 11.45), so codes 12, 18, 21 and 11. One run per corner
+takes ten settled carrier cycles at θ = 90 and then ten at θ = 30. Each cell gives θ = 90 / θ = 30.
+The power into the combiner is the mean of v·i at out_a and out_b, and the power into 50 Ω is that
+of the fundamental. The node phase is that of out_b's fundamental against out_a's, 0 and -120° for
+an ideal stage.
+
+==============================  ===================  ===================  ===================  ===================
+mW unless given                 typical, code 12     slow_hot, code 18    slow_cold, code 21   fast_cold, code 11
+==============================  ===================  ===================  ===================  ===================
+Drive A                         9.77 / 9.94          7.07 / 7.35          7.19 / 7.43          12.76 / 12.77
+Drive B                         9.66 / 9.91          7.00 / 7.29          7.12 / 7.38          12.60 / 12.75
+Switches A                      18.09 / 6.15         12.56 / 3.46         12.37 / 2.86         21.17 / 9.89
+Switches B                      18.03 / 6.56         14.13 / 5.15         14.00 / 4.38         20.79 / 7.81
+Trim cells, both                2.56 / 2.56          2.03 / 2.03          2.03 / 2.03          3.18 / 3.18
+Phase detector                  1.08 / 1.08          0.78 / 0.81          0.76 / 0.81          1.43 / 1.39
+Limiters, both                  1.04 / 1.04          0.68 / 0.68          0.69 / 0.69          1.35 / 1.35
+Total DC power                  60.23 / 37.24        44.25 / 26.76        44.16 / 25.58        73.27 / 49.14
+RF power into the combiner      25.90 / 7.36         17.54 / 4.84         19.18 / 4.91         29.68 / 9.11
+RF power into 50 Ω              20.44 / 4.26         13.41 / 2.28         14.66 / 2.30         23.95 / 5.63
+The same, dBm                   13.11 / 6.30         11.27 / 3.58         11.66 / 3.62         13.79 / 7.50
+Efficiency, %                   33.9 / 11.5          30.3 / 8.5           33.2 / 9.0           32.7 / 11.5
+Node phase of B against A, °    -3.5 / -132.6        -16.2 / -142.6       -16.9 / -142.8       -0.5 / -126.3
+==============================  ===================  ===================  ===================  ===================
+
+The drive's power against the power that the switch gates draw from ideal ramps comes from the
+output_stage bench (``signoff sim signoff/eldrix.toml output_stage`` at the four corners,
+schematic). Besides the two stages with their drives, the bench runs a second pair of switches
+with every gate on an ideal 50 ps ramp from rail to rail, and reads the charge that each gate's
+pull-up draws over ten cycles. Both pairs run at θ = 90 into their own combiner and 50 Ω.
+
+==================================  ===============  ===============  ===============  ===============
+Figure                              typical          slow_hot         slow_cold        fast_cold
+==================================  ===============  ===============  ===============  ===============
+Drive power A / B, mW               9.78 / 9.63      7.03 / 6.99      7.14 / 7.12      12.77 / 12.58
+Ideal-ramp gate power A / B, mW     5.32 / 5.06      3.94 / 3.62      3.97 / 3.68      6.96 / 6.73
+Drive over ideal-ramp gate power    1.87             1.85             1.86             1.85
+Gate charge, A's NMOS / PMOS, pC    0.61 / 1.20      0.50 / 0.99      0.51 / 1.00      0.73 / 1.43
+Switch gate edges, 10 to 90%, ps    53 to 70         77 to 100        70 to 93         39 to 50
+Output, drive / ideal ramps, dBm    13.04 / 13.07    11.01 / 11.27    11.40 / 11.61    13.78 / 13.78
+==================================  ===============  ===============  ===============  ===============
+
+What these figures mean for the efficiency at θ = 30 is worked out in doc/design_notes.rst
+(Efficiency at θ = 30 out of reach).
+
 Curves
 ------
 

@@ -51,6 +51,9 @@ Switch gates alone take more than the drive budget
    switches, and 7.2 mW at fast_cold. Miller charge from the swinging drain adds about a third.
    The plan's 5 mW and 6.5 mW drive budgets sit below this, so no drive meets them. The cell
    draws 10.0 mW a branch at typical and 13.2 mW at fast_cold (output_stage bench, schematic).
+   The output_stage bench now makes this measurement itself, with a second pair of switches on
+   ideal 50 ps ramps: 5.32 and 5.06 mW for branches A and B at typical and 6.96 and 6.73 mW at
+   fast_cold (schematic), from 0.61 pC on the NMOS gate and 1.20 pC on the PMOS gate at typical.
    Narrower last inverters would save predriver charge, but the gate edges are already 80 to
    100 ps at slow_hot (output_stage bench).
 
@@ -99,12 +102,108 @@ Efficiency at θ = 30 out of reach
    null, and the first cut missed 11 dBm at θ = 90 at the slow corners by more than 1 dB. The
    second row has the trim at code 17, next to the extracted null code 16.8, and the third at code
    11. The narrower drive gave 10.96 dBm at θ = 90 at slow_hot, below the 11 dBm of pout_peak, so
-   the cell keeps the wider one. At θ = 30 the output is about 4 mW, while the output_stage
-   bench puts the drive at 9.8 mW and the switches at 18.4 mW a branch at typical, and the
-   core_power runs above put the whole supply at 36.5 mW.
-   Even with the drive's own power removed, the switching loss and the trim cells, detector and
-   limiters leave the efficiency near 15%, so the row needs a different stage (a segmented or
-   class-E branch), not a resize. It stays open with its best figure.
+   the cell keeps the wider one.
+
+   The datasheet's Power by block table shows where the power goes (make power-blocks, schematic,
+   the trim at the whole code nearest each corner's null). At θ = 30 and typical the stage draws
+   37.2 mW for 4.26 mW into 50 Ω (11.5%). The two drives take 19.8 mW of it, the switches 12.7 mW,
+   the trim cells 2.6 mW, the detector 1.1 mW and the limiters 1.0 mW. fast_cold splits the same
+   way and also gives 11.5%. The slow corners give 8.5% (slow_hot) and 9.0% (slow_cold). Their
+   drives take 55 and 58% of the supply, and their output at θ = 30 is only 2.3 mW.
+
+   The drive draws 1.85 to 1.87 times the power that ideal 50 ps ramps on the switch gates draw
+   (output_stage bench, schematic, every corner). The table replaces the drive's power at θ = 30
+   by a multiple of that gate power, which the bench measures at θ = 90 (the drive itself draws 1
+   to 4% more at θ = 30), and takes the detector's supply out, as if the detector were stopped
+   after calibration. The last two rows are explained below.
+
+   ====================================================  =======  ========  =========  =========
+   Efficiency at θ = 30, schematic                       typical  slow_hot  slow_cold  fast_cold
+   ====================================================  =======  ========  =========  =========
+   as measured                                           11.5%    8.5%      9.0%       11.5%
+   detector stopped                                      11.8%    8.8%      9.3%       11.8%
+   drive at 1.8 times the gate power, detector stopped   12.2%    9.1%      9.7%       12.0%
+   drive at 1.5 times the gate power, detector stopped   13.4%    10.1%     10.7%      13.2%
+   ideal-ramp gates                                      15.4%    11.6%     12.5%      15.1%
+   ideal-ramp gates, detector stopped                    16.0%    12.1%     13.1%      15.7%
+   nodes at -120°, measured                              15.6%    16.7%     17.6%      13.6%
+   nodes at -120°, drive at 1.5 times, detector stopped  18.0%    19.2%     20.5%      15.6%
+   ====================================================  =======  ========  =========  =========
+
+   A real drive cannot get near the ideal gates. Nearly all of its excess is the chain's own
+   capacitance, and a chain with fanout f carries about 1/(f - 1) of the capacitance it drives, so
+   1.3 times the gate power would need fanouts near 4.3 all the way to the switches. That makes
+   the gate edges 1.5 to 2 times slower, and they are already 77 to 100 ps at slow_hot
+   (output_stage bench), where a drive 0.67 times as wide already lost pout_peak (10.96 dBm, third
+   row of the first table). A drive sized for the slow_hot edges stays at 1.5 to 1.8 times the gate
+   power, which leaves 12.2 to 13.4% at typical and 9.1 to 10.1% at slow_hot with the detector
+   stopped. Even ideal gates, with the detector stopped, leave the slow corners at 12.1 and 13.1%.
+
+   What holds the slow corners back is the node phase and the combiner. With the trim at the null,
+   node B's fundamental lags node A's by 132.6° at θ = 30 at typical, by 142.6 and 142.8° at the
+   slow corners and by 126.3° at fast_cold, against 120° for an ideal stage. This is the stage's
+   AM-PM. The trim is set for the null at θ = 0, and each branch's timing moves with its load
+   (see Load still sets each branch's timing), which changes with θ. The stage therefore
+   outphases further than asked, and its output at θ = 30 lies 6.8 dB below θ = 90 at typical and
+   7.7 and 8.0 dB below at the slow corners. To measure the cost we ran the power_blocks bench
+   again with B's carrier lag in the θ = 30 window cut from 120° to 107° at typical, 90° at both
+   slow corners and 113° at fast_cold (``--at lag30=N``, schematic), which puts the nodes within 2°
+   of -120°. The efficiency then reads 15.6, 16.7, 17.6 and 13.6%, with the output 5.2, 4.3, 4.6
+   and 5.4 dB below θ = 90. The AM-PM costs about 4 points at typical and 8 at the slow corners,
+   more than the drive's excess over ideal gates.
+
+   The combiner loses 42% of the power that enters it at θ = 30 at typical, 53% at both slow
+   corners and 38% at fast_cold, against 19 to 24% at θ = 90 (make power-blocks). A lossless
+   combiner would give 19.8, 18.1, 19.2 and 18.5% with the stage as it is, but the inductors' Q of
+   15 is specified, and at that Q the loss at θ = 90 alone is 19 to 24%.
+
+   The limit of this topology is therefore set at the slow corners, at 9 to 11% with a drive that
+   keeps pout_peak and 12 to 13% even with ideal gates and the detector stopped. To pass 15% at
+   today's output, the DC power at θ = 30 must stay under 28.4, 15.2, 15.4 and 37.5 mW (typical,
+   slow_hot, slow_cold, fast_cold). A different stage would need one of the changes below. Each
+   figure is taken against the cell at the corner where it binds (make power-blocks and the
+   output_stage bench, schematic).
+
+   ===============================  ===================================================================
+   Change                           What it needs
+   ===============================  ===================================================================
+   a smaller drive alone            3.1 mW for both drives at slow_hot, 0.41 times the ideal-ramp gate
+                                    power (3.9 mW and 0.51 times with the detector stopped), which no
+                                    drive can reach
+   less switching charge per watt   the drives and switches together at 0.54 times today's power at
+   (a segmented branch that turns   θ = 30 at slow_hot (12.5 of 23.2 mW), 0.57 at slow_cold and 0.76
+   off part of its switches at      at typical and fast_cold, with the detector stopped and the same
+   back-off, or a class-E branch)   output. Halving the drive alone gives 12.2% at slow_hot, and
+                                    taking away the switches' whole loss 13.1%, so both must fall
+   a second mode that corrects the  node B moved 12.6° (typical) to 22.8° (slow_cold) earlier at
+   node phase at back-off           θ = 30, that is 14 to 26 ps, more than the trim's ±16 ps. Typical
+                                    and the slow corners then pass as they are (15.6, 16.7 and 17.6%),
+                                    and fast_cold also needs the detector stopped and a drive at 1.5
+                                    times the gate power (15.6%). At slow_hot a full correction
+                                    takes the back-off ratio under 4.5 dB (next item)
+   a combiner that loses less at    a loss at θ = 30 of at most 17% at slow_hot, 22% at slow_cold,
+   back-off                         24% at typical and 19% at fast_cold, against 38 to 53% today and
+                                    19 to 24% at θ = 90 with inductors of Q 15
+   ===============================  ===================================================================
+
+   The row stays open for this topology with this analysis. Its best figure is 11.5% at typical and
+   fast_cold with the trim at the null code (make power-blocks, schematic).
+
+Back-off ratio past 7.5 dB at the slow corners
+   With the trim at the null code and no skew, the output at θ = 30 lies 7.70 dB below the output
+   at θ = 90 at slow_hot and 8.04 dB below at slow_cold (make power-blocks, schematic), outside
+   the function row's 4.5 to 7.5 dB, while typical and fast_cold give 6.81 and 6.29 dB. The cause
+   is the node phase at θ = 30 (above). The runs with the nodes brought to -120° by the carrier
+   alone give 4.29 and 4.64 dB at the slow corners, so a full correction overshoots at slow_hot and
+   a back-off mode would have to correct only part of the phase there. Nothing in this stage fixes
+   it, so the function row would miss at the slow corners even with the search ending at the null.
+
+Power windows unsettled at slow_cold
+   The first power_blocks windows ended at 8 and 15 ns, and the post script refused the slow_cold
+   run because its DC power moved by 0.53% between the halves of the θ = 90 window. The switches'
+   power was still rising by about 0.3% a nanosecond at 8 ns while the branch loads settled. The
+   windows now end at 12 and 20 ns. In a 30 ns trial run at slow_cold every figure had settled
+   within 0.05% by those points.
 
 Combiner
 --------
@@ -169,6 +268,9 @@ B leads A more at the slow corners
    8.15 µm instead, which puts the null at codes 12.6, 19.3, 22.6 and 12.0 (null bench,
    schematic, typical, slow_hot, slow_cold, fast_cold). With ±8 ps of skew the search then
    needs codes 5.6 to 19.7, 13.2 to 25.4, 16.8 to 28.4 and 2.4 to 21.6, all inside the range.
+   The null bench on the schematic (``--schematic``) now puts the null at 11.73, 17.63, 21.27 and
+   11.45, 0.6 to 1.7 codes lower. The shift has not been traced to one of the detector and bench
+   changes made since.
 
 Inverters on the bank nodes crept at slow_cold
    With 3/6 µm inverters reading the bank nodes, branch B's node fundamental at theta = 0 fell
