@@ -16,7 +16,9 @@ xcombiner out_a out_b rf 0 combiner
 rload rf 0 50
 
 .save i(vdd) v(out_a) v(out_b)
-.tran 10p 40n
+* Nothing switches, so the steps may be long: 100 ps gave the same figures as 10 ps in a tenth of
+* the time (typical).
+.tran 100p 40n
 .meas tran idle_pdc_mw avg par('-i(vdd) * vdd * 1e3') from=30n to=40n
 .meas tran out_a_v avg v(out_a) from=30n to=40n
 .meas tran out_b_v avg v(out_b) from=30n to=40n

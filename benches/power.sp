@@ -31,7 +31,7 @@ vfollow source_done done 0
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2p $&stop
+tran 4p $&stop
 wrdata waves.dat v(rf) i(vdd) v(done)
 echo "freq $&carrier" > windows.txt
 echo "vdd $&supply" >> windows.txt

@@ -39,7 +39,7 @@ vfollow source_done done 0
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2p $&stop
+tran 4p $&stop
 
 * calibration time and final code
 meas tran done_at when v(done)=$&supply/2 rise=1
