@@ -118,13 +118,13 @@ def power_dbm(phasor, load=LOAD_OHM):
     return 10 * math.log10(watts / 1e-3)
 
 
-def _column(waves, name):
+def column(waves, name):
     if name not in waves:
         raise MeasurementError(f"the waveform file has no column {name} (it has {', '.join(waves)})")
     return waves[name]
 
 
-def _setting(schedule, name):
+def setting(schedule, name):
     if name not in schedule:
         raise MeasurementError(f"the schedule has no line '{name}'")
     return schedule[name]
@@ -132,7 +132,7 @@ def _setting(schedule, name):
 
 def done_rise(waves, vdd, rise=1):
     """Time of the rise-th rising crossing of v(done) through half the supply, interpolated."""
-    time, done = waves["time"], _column(waves, "v(done)")
+    time, done = waves["time"], column(waves, "v(done)")
     high = done > vdd / 2
     edges = np.flatnonzero(~high[:-1] & high[1:])
     if len(edges) < rise:
@@ -149,14 +149,14 @@ def placed_windows(waves, schedule, names):
     absent), when the source has settled at its angle (NAME_from, seconds after that rise) and
     when the window ends (NAME_end, seconds after that rise). A window that would end past the
     run, or that starts less than SETTLE after its angle was reached, is refused."""
-    time, freq, vdd = waves["time"], _setting(schedule, "freq"), _setting(schedule, "vdd")
+    time, freq, vdd = waves["time"], setting(schedule, "freq"), setting(schedule, "vdd")
     ends = {}
     for name in names:
         rise = int(schedule.get(f"{name}_done", 1))
         done = done_rise(waves, vdd, rise)
-        end = done + _setting(schedule, f"{name}_end")
+        end = done + setting(schedule, f"{name}_end")
         start = end - CYCLES / freq
-        reached = done + _setting(schedule, f"{name}_from")
+        reached = done + setting(schedule, f"{name}_from")
         if end > time[-1] + 1e-3 / freq:
             raise MeasurementError(f"done rose at {done * 1e9:.3f} ns, too late for the {name} window, which would end "
                                    f"at {end * 1e9:.3f} ns, past the run's end at {time[-1] * 1e9:.3f} ns")
@@ -170,14 +170,14 @@ def placed_windows(waves, schedule, names):
 
 def power_figures(waves, schedule, names=("theta90", "theta30")):
     """Output power, DC power and efficiency in each window after calibration."""
-    time, freq = waves["time"], _setting(schedule, "freq")
-    rf, supply_current = _column(waves, "v(rf)"), _column(waves, "i(vdd)")
-    found = {"done_ns": done_rise(waves, _setting(schedule, "vdd")) * 1e9}
+    time, freq = waves["time"], setting(schedule, "freq")
+    rf, supply_current = column(waves, "v(rf)"), column(waves, "i(vdd)")
+    found = {"done_ns": done_rise(waves, setting(schedule, "vdd")) * 1e9}
     for name, end in placed_windows(waves, schedule, names).items():
         theta = name.removeprefix("theta")
         found[f"{name}_start_ns"] = (end - CYCLES / freq) * 1e9
         found.update({f"{key}{theta}_{unit}": value for (key, unit), value in
-                      _power(time, rf, supply_current, freq, end, _setting(schedule, "vdd")).items()})
+                      _power(time, rf, supply_current, freq, end, setting(schedule, "vdd")).items()})
     return found
 
 
@@ -191,15 +191,15 @@ def _power(time, rf, supply_current, freq, end, vdd):
 
 def fixed_power_figures(waves, schedule):
     """Output power, DC power and efficiency over the last window of a run with no calibration."""
-    figures = _power(waves["time"], _column(waves, "v(rf)"), _column(waves, "i(vdd)"), _setting(schedule, "freq"),
-                     _setting(schedule, "measure_end"), _setting(schedule, "vdd"))
+    figures = _power(waves["time"], column(waves, "v(rf)"), column(waves, "i(vdd)"), setting(schedule, "freq"),
+                     setting(schedule, "measure_end"), setting(schedule, "vdd"))
     return {f"{key}_{unit}": value for (key, unit), value in figures.items()}
 
 
 def window_figures(waves, schedule, names):
     """Output in each window after calibration, and the back-off and null where their windows are there."""
-    time, freq, rf = waves["time"], _setting(schedule, "freq"), _column(waves, "v(rf)")
-    found = {"done_ns": done_rise(waves, _setting(schedule, "vdd")) * 1e9}
+    time, freq, rf = waves["time"], setting(schedule, "freq"), column(waves, "v(rf)")
+    found = {"done_ns": done_rise(waves, setting(schedule, "vdd")) * 1e9}
     for name, end in placed_windows(waves, schedule, names).items():
         found[f"{name}_start_ns"] = (end - CYCLES / freq) * 1e9
         found[f"p{name.removeprefix('theta')}_dbm"] = power_dbm(fundamental(time, rf, freq, end))
@@ -223,17 +223,17 @@ def null_figures(runs, schedule):
 
     The output at theta = 0 and the phase of out_b against out_a at theta = 90 are each taken
     as quadratic in the code. The null code minimises the first; the alignment code zeroes the second."""
-    freq = _setting(schedule, "freq")
+    freq = setting(schedule, "freq")
     codes, nulls, phases, peaks = [], [], [], []
     for code, waves in runs:
         time = waves["time"]
         codes.append(code)
-        nulls.append(fundamental(time, _column(waves, "v(rf)"), freq, _setting(schedule, "theta0_end")))
-        end = _setting(schedule, "theta90_end")
-        a = fundamental(time, _column(waves, "v(out_a)"), freq, end)
-        b = fundamental(time, _column(waves, "v(out_b)"), freq, end)
+        nulls.append(fundamental(time, column(waves, "v(rf)"), freq, setting(schedule, "theta0_end")))
+        end = setting(schedule, "theta90_end")
+        a = fundamental(time, column(waves, "v(out_a)"), freq, end)
+        b = fundamental(time, column(waves, "v(out_b)"), freq, end)
         phases.append(math.degrees(np.angle(b / a)))
-        peaks.append(abs(fundamental(time, _column(waves, "v(rf)"), freq, end)))
+        peaks.append(abs(fundamental(time, column(waves, "v(rf)"), freq, end)))
     order = np.argsort(codes)
     codes = [codes[i] for i in order]
     null_fit = _quadratic_through(codes, [nulls[i] for i in order])

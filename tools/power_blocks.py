@@ -9,11 +9,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from fourier import MeasurementError, average, fundamental, read_schedule, read_waves  # noqa: E402
+from fourier import CYCLES, LOAD_OHM, MeasurementError, average, column, fundamental, read_schedule, read_waves, setting  # noqa: E402
 
-LOAD_OHM = 50.0
 THETAS = (90, 30)
-CYCLES = 10
 # largest change of the DC power or the output from the first half of a window to the second
 SETTLED = 0.005
 
@@ -27,18 +25,6 @@ BLOCKS = (
     ("detector", "i(vdetector)"),
     ("limiter", "i(vlimiter)"),
 )
-
-
-def _column(waves, name):
-    if name not in waves:
-        raise MeasurementError(f"the waveform file has no column {name}")
-    return waves[name]
-
-
-def _setting(schedule, name):
-    if name not in schedule:
-        raise MeasurementError(f"the schedule has no line '{name}'")
-    return schedule[name]
 
 
 def _check_settled(time, supply_current, rf, freq, end, theta):
@@ -56,17 +42,17 @@ def _check_settled(time, supply_current, rf, freq, end, theta):
 def window_figures(waves, schedule, theta):
     """Figures over the ten cycles that end at theta<theta>_end."""
     time = waves["time"]
-    freq, supply = _setting(schedule, "freq"), _setting(schedule, "vdd")
-    end = _setting(schedule, f"theta{theta}_end")
+    freq, supply = setting(schedule, "freq"), setting(schedule, "vdd")
+    end = setting(schedule, f"theta{theta}_end")
     found = {}
 
-    supply_current = sum(_column(waves, column) for _, column in BLOCKS)
-    _check_settled(time, supply_current, _column(waves, "v(rf)"), freq, end, theta)
+    supply_current = sum(column(waves, current) for _, current in BLOCKS)
+    _check_settled(time, supply_current, column(waves, "v(rf)"), freq, end, theta)
 
     # DC power of each block
     total = 0.0
-    for block, column in BLOCKS:
-        watts = -supply * average(time, _column(waves, column), freq, end)
+    for block, current in BLOCKS:
+        watts = -supply * average(time, column(waves, current), freq, end)
         if watts <= 0:
             raise MeasurementError(f"the {block} supply delivers no power at theta = {theta} ({watts * 1e3:.3g} mW)")
         found[f"{block}{theta}_mw"] = watts * 1e3
@@ -74,12 +60,12 @@ def window_figures(waves, schedule, theta):
     found[f"pdc{theta}_mw"] = total * 1e3
 
     # RF power into the combiner and into the load
-    out_a, out_b = _column(waves, "v(out_a)"), _column(waves, "v(out_b)")
-    delivered = out_a * _column(waves, "i(vsense_a)") + out_b * _column(waves, "i(vsense_b)")
+    out_a, out_b = column(waves, "v(out_a)"), column(waves, "v(out_b)")
+    delivered = out_a * column(waves, "i(vsense_a)") + out_b * column(waves, "i(vsense_b)")
     into_combiner = average(time, delivered, freq, end)
     if into_combiner <= 0:
         raise MeasurementError(f"no power enters the combiner at theta = {theta} ({into_combiner * 1e3:.3g} mW)")
-    into_load = abs(fundamental(time, _column(waves, "v(rf)"), freq, end)) ** 2 / (2 * LOAD_OHM)
+    into_load = abs(fundamental(time, column(waves, "v(rf)"), freq, end)) ** 2 / (2 * LOAD_OHM)
     if into_load <= 0:
         raise MeasurementError(f"the output has no fundamental at theta = {theta}")
     found[f"combiner_in{theta}_mw"] = into_combiner * 1e3
@@ -97,7 +83,7 @@ def window_figures(waves, schedule, theta):
 
 
 def figures(waves, schedule):
-    found = {"code": _setting(schedule, "code"), "lag30_deg": _setting(schedule, "lag30")}
+    found = {"code": setting(schedule, "code"), "lag30_deg": setting(schedule, "lag30")}
     for theta in THETAS:
         found.update(window_figures(waves, schedule, theta))
     return found
@@ -116,7 +102,7 @@ def table(folders):
     cell = max(10, *(len(head) for head in heads))
     lines = [" " * width + "".join(f"  {head:>{cell}}" for head in heads)]
     for name in names:
-        lines.append(f"{name:<{width}}" + "".join(f"  {column[name]:>{cell}.2f}" for column in columns))
+        lines.append(f"{name:<{width}}" + "".join(f"  {run[name]:>{cell}.2f}" for run in columns))
     return "\n".join(lines)
 
 
