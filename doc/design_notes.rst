@@ -501,6 +501,44 @@ Stage runs slowed by the co-simulation
    done in 0.2 ns, 8 ns for each of theta = 30 and 0) cut it to 4.6 CPU-minutes, with null, power
    and back-off within 0.02 dB (system bench, typical, -8 ps). A 4 ps step limit saved nothing.
 
+Windows at fixed times
+   The power bench's window ended at a fixed 69 ns, 2.5 ns after done, and the source stepped to
+   θ = 30 at a fixed time, while tools/fourier.py never read done. One more clock of wait in the
+   logic, still within the 12 cycles of cal_cycles, would have measured the "θ = 30" window at
+   θ = 90, where the efficiency passes, and a run in which done never rose still gave figures. The
+   source now steps from done: benches/stage.inc integrates the time since the source saw done,
+   and each deck's schedule of angles is a function of it. fourier.py reads done from the
+   waveform, places every window from it and refuses a run where done never rose, a window that
+   would end past the run, and one that starts less than 2 ns after done or after the source's
+   step. The schedule was sized from the output's settling, read cycle by cycle in the system
+   bench (extracted core): across done the output moves by under 0.01 dB, after a 1 ns step to
+   θ = 30 it is within 0.02 dB a cycle after 2.5 ns, and the null is within 0.05 dB after 3 ns at
+   slow_hot (0.2 dB off after 2.5 ns, which moved the null by 0.05 dB). The system run now ends
+   21.7 ns after done instead of 22.6, and the power bench measures θ = 90 and θ = 30 in one run.
+   Its figures equal the two earlier runs' within 0.01 dB at typical and slow_hot.
+
+Recalibration never tested at θ = 30
+   The recal bench pulsed reset at 66 ns, while the source, which sees done three clocks late, was
+   still at θ = 90, so the settle wait of the logic was never exercised, and with both searches at
+   code 31 the row could not fail. The pulse now comes from the time the source has run at
+   θ = 30, after a settled ten-cycle window that the bench measures (p30_dbm, 4.74 dBm at typical,
+   the same as the power bench). The skew is 0 ps, whose null code lies mid-range (16.8 at
+   typical, extracted), so a search that ends early or late shows as a change of code. With
+   today's detector both searches still end at code 31.
+
+Solver settings of the whole-stage runs
+   A system run of the extracted core took 7.6 to 8.0 CPU-minutes on this machine, so the 24 of
+   them would not fit a two-core CI. The run was held at its 2 ps step cap on nearly every point
+   (42,800 points in 85 ns), and 83% of its time went to loading the devices, three iterations a
+   point. KLU saved 5%. A 5 ps cap at reltol 1e-4 saved 10% and moved the null by 0.13 dB, and a
+   3 ps cap at reltol 1e-3 moved it by 0.08 dB. reltol 1e-3 with a 4 ps cap halved the run
+   (9,600 iterations in place of 18,400 over the first 12 ns) and kept every figure within
+   0.02 dB and every code: null 34.89 against 34.89 dB at typical and 31.61 against 31.58 dB at
+   slow_hot (-8 ps), 20.11 against 20.10 dB with code 24 in both at fast_cold (+8 ps), and the
+   power bench within 0.003 dB at typical and slow_hot. Several nearby settings moved the null
+   by 0.05 to 0.4 dB, so the null's last tenth of a dB is numerical, not physical. The idle bench,
+   where nothing switches, gives the same figures with 100 ps steps in a tenth of the time.
+
 Logic left unknown without a reset edge
    With the first clock edge moved after the release, done never rose. The flops in Icarus reset
    on an edge of rst_n or of the clock, and rst_n was low from time zero with no clock edge

@@ -339,3 +339,134 @@ LSB (it rounds to the nearest code), the squarers' settling within a control cyc
 load on the output nodes (about 0.07 mW at 3 kΩ), and the harmonic residue after one pole (under
 1 degree between the branches for a stiff stage). The reviewer estimated the detector's noise at
 about 0.15 ps rms a decision from a hand calculation, not from a .noise run.
+
+Review of the landed design
+---------------------------
+
+The whole specification was built when this review was held. The design was read as netlists,
+layout and extracted netlist, a clean clone was run through CI, a second reader hunted faults that
+the project's own documents did not state, and review runs measured the power of each block on the
+schematic. Findings 36, 40 to 42, 48, 49 and 51 concern the phase detector, which is redesigned
+next; until then they stay open and are listed in signoff/pending under the rows they break.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 36
+     - The drawn latch is not a mirror image: 5.1 fF from the clock to ob against 1.9 fF to oa,
+       6.4 fF from ob to pb against 2.0 fF from oa to pa, 4.2 fF from gb to oa against 0.05 fF
+       from ga to ob. The search ends at code 31 at nearly every corner, skew and sample.
+     - fatal
+     - Latch, tracks and filters drawn as mirror images, with a script that compares each
+       detector net's extracted capacitances with its mirror's. Left to the detector's redesign.
+     - ``null``, ``null_mismatch``, ``function`` (open, signoff/pending).
+   * - 37
+     - The vdd and vss pins sat at the core's centre line, so each switch current ran about 60
+       squares of 2.4 µm rail, about 0.9 Ω in series with each switch that the capacitance-only
+       extraction does not see, worth 0.5 to 0.7 dB at slow_hot.
+     - serious
+     - vdd and vss pins on TopMetal2 straps over each branch's switches, and a short output bus
+       over a drain block. The layout script prints each path's resistance and stops above 0.1 Ω.
+     - layout/core.py's printed resistances (0.050 to 0.081 Ω at the kit's typical values);
+       ``pout_peak`` and ``core_pout_peak`` at slow_hot.
+   * - 38
+     - The recal bench pulsed reset while the source was still at theta = 90, so finding 11 was
+       never exercised, and with both codes at 31 the row could not fail.
+     - serious
+     - The pulse comes once the source has run at theta = 30 for a settled ten-cycle window, whose
+       output the bench prints, and the skew is 0 ps, whose null code lies mid-range.
+     - ``recal_code``. With today's detector both searches still end at code 31.
+   * - 39
+     - The power bench's window ended at a fixed 69 ns and fourier.py never read done, so one more
+       clock of wait would have measured the theta = 30 window at theta = 90.
+     - serious
+     - The source steps from done, and fourier.py places every window from the done it reads in
+       the waveform. It refuses a run where done never rose, a window past the run's end and a
+       window that starts less than 2 ns after done or after the source's step.
+     - Power, system and recal benches; tests of fourier.py with a late and a missing done.
+   * - 40
+     - The detector's common mode settles with about 21 ns, three control cycles, and kickback
+       lifts it about 0.1 V during the search. From rest it is near 0.4 V at the first decision.
+     - serious
+     - Common mode settled within a control cycle from rest, or precharged during reset. Left to
+       the detector's redesign.
+     - ``null`` rows (open).
+   * - 41
+     - Near the balance at the slow corners neither latch output regenerates (0.37 and 0.42 V),
+       so early and late are both forced high, a clean "B early" after the buffer.
+     - serious
+     - Restoring stage between the latch and the SR latch, regeneration judged in the detector
+       benches. Left to the detector's redesign.
+     - ``null`` rows (open).
+   * - 42
+     - Detector offset 3.65 ps (1σ, 8 samples, schematic) against 0.6 ps.
+     - serious
+     - A preamplifier with a large input pair, or a far larger pair. Left to the detector's
+       redesign.
+     - ``detector_offset`` and ``null_mismatch`` (open).
+   * - 43
+     - The design notes said the stage stays near 15% at theta = 30 even without the drive's power,
+       which measurement does not support.
+     - serious
+     - A breakdown of the DC power by block at theta = 90 and 30 as a recorded run, and the
+       analysis rewritten from it.
+     - ``make power-blocks`` and the output_stage bench's ideal-gate power (datasheet, Power by
+       block); the reason of ``eff_backoff`` in signoff/pending.
+   * - 44
+     - CI took 60 minutes and 315 CPU-minutes on 8 cores, about 105 to 115 minutes estimated on two.
+     - serious
+     - One power run a corner, the planted trim fault on the trim cell's own bench at typical, and
+       windows sized from measured settling.
+     - The pinned two-core run recorded in the README.
+   * - 45
+     - done rises on the tenth rising clock edge after release, 9 to 10 cycles after it, while the
+       documents said 9.2 to 9.6.
+     - minor
+     - Documents.
+     - README and datasheet.
+   * - 46
+     - A drive at 1.3 times the gate power cannot hold pout_peak at slow_hot, where the gate
+       edges are already 80 to 100 ps and a drive 0.67 times as wide gave 10.96 dBm.
+     - fatal
+     - The drive stays sized from the slow_hot edges (1.85 times the ideal-ramp gate power), and
+       eff_backoff stays open for this topology.
+     - ``pout_peak`` at slow_hot; output_stage bench (drive against ideal-ramp gate power).
+   * - 47
+     - A trim cell of at most 0.65 mW with a larger step cannot be built, because its fixed loads
+       already pin about 230 fF.
+     - serious
+     - Budget 1.1 to 1.3 mW a cell. The bank is resized against the extracted loads with the
+       detector's redesign.
+     - trim_delay bench (power, LSB).
+   * - 48
+     - One bias element cannot follow the step from alignment to null, which grows about as Ron
+       squared (1.0, 3.4, 11.8 and 12.3 ps over the corners), and an element on one side alone
+       fails the mirror check.
+     - serious
+     - A fixed part plus a part that follows the switches under load, with a twin on A's side.
+       Left to the detector's redesign.
+     - ``null`` rows (open).
+   * - 49
+     - Two-threshold logic bridges would give the clock unknown edges, and still miss early and
+       late both high.
+     - serious
+     - The bridges stay single-threshold (benches/stage.inc), and regeneration is to be judged on
+       the latch outputs in the detector benches with the detector's redesign.
+     - ``logic_bench`` and the system bench's bridges; detector benches (open).
+   * - 50
+     - At most 170 CPU-minutes cannot hold the required runs: the 24 system runs alone take about
+       110.
+     - serious
+     - The pinned two-core run is judged instead of a CPU total, with one power run a corner.
+     - The pinned two-core run recorded in the README.
+   * - 51
+     - The plan's null target of 33 dB contradicted its own 3.95 ps budget, which gives 30.3 dB.
+     - minor
+     - Target 30 dB within the budget.
+     - ``null`` rows (open).
