@@ -175,25 +175,26 @@ def power_figures(waves, schedule, names=("theta90", "theta30")):
     found = {"done_ns": done_rise(waves, setting(schedule, "vdd")) * 1e9}
     for name, end in placed_windows(waves, schedule, names).items():
         theta = name.removeprefix("theta")
-        found[f"{name}_start_ns"] = (end - CYCLES / freq) * 1e9
-        found.update({f"{key}{theta}_{unit}": value for (key, unit), value in
-                      _power(time, rf, supply_current, freq, end, setting(schedule, "vdd")).items()})
+        pout, pdc, eff = _power(time, rf, supply_current, freq, end, setting(schedule, "vdd"))
+        found.update({f"{name}_start_ns": (end - CYCLES / freq) * 1e9,
+                      f"pout{theta}_dbm": pout, f"pdc{theta}_mw": pdc, f"eff{theta}_pct": eff})
     return found
 
 
 def _power(time, rf, supply_current, freq, end, vdd):
+    """Output power (dBm), DC power (mW) and efficiency (%) over the window that ends at end."""
     pout = power_dbm(fundamental(time, rf, freq, end))
     supply = -average(time, supply_current, freq, end) * vdd
     if supply <= 0:
         raise MeasurementError(f"the supply delivers no power ({supply * 1e3:.3g} mW)")
-    return {("pout", "dbm"): pout, ("pdc", "mw"): supply * 1e3, ("eff", "pct"): 100 * 10 ** (pout / 10) * 1e-3 / supply}
+    return pout, supply * 1e3, 100 * 10 ** (pout / 10) * 1e-3 / supply
 
 
 def fixed_power_figures(waves, schedule):
     """Output power, DC power and efficiency over the last window of a run with no calibration."""
-    figures = _power(waves["time"], column(waves, "v(rf)"), column(waves, "i(vdd)"), setting(schedule, "freq"),
-                     setting(schedule, "measure_end"), setting(schedule, "vdd"))
-    return {f"{key}_{unit}": value for (key, unit), value in figures.items()}
+    pout, pdc, eff = _power(waves["time"], column(waves, "v(rf)"), column(waves, "i(vdd)"), setting(schedule, "freq"),
+                            setting(schedule, "measure_end"), setting(schedule, "vdd"))
+    return {"pout_dbm": pout, "pdc_mw": pdc, "eff_pct": eff}
 
 
 def window_figures(waves, schedule, names):
