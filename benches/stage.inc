@@ -14,7 +14,8 @@ vdd vdd 0 {vdd}
 * The whole stage runs at ngspice's default reltol with steps of at most 4 ps, in about half the
 * time of reltol 1e-4 and 2 ps. Power, back-off, null and final code moved by at most 0.02 dB and
 * no code (power and system benches at typical, slow_hot and fast_cold with +8 ps, extracted core).
-.option reltol=1e-3
+* KLU gives the same figures to the last digit printed, about 5% sooner.
+.option reltol=1e-3 klu
 
 * Time since the carrier source saw done, 1 V a ns. It starts as source_done, the done flag as the
 * source sees it (which the deck defines), passes half the supply, and falls back to zero within

@@ -27,10 +27,15 @@ rload rf 0 50
 
 .save v(rf) v(out_a) v(out_b) i(vdd)
 .csparam stop={stop}
+* The transients run at reltol 1e-3 with steps of at most 4 ps, in about 60% of the time of
+* reltol 1e-4 and 2 ps. The model's agreement and smallest trim step moved by 0.001 dB and
+* 0.0004 LSB, the fitted edges by 1.3% and every other fitted figure by under 0.1% (model
+* bench, typical and slow_hot).
+.option reltol=1e-3
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2p $&stop
+tran 4p $&stop
 wrdata stage.dat v(rf) v(out_a) v(out_b) i(vdd)
 .endc
 .end
