@@ -10,8 +10,8 @@ both output stages and the detector) is drawn. The limiters, the combiner and th
 logic (eldrix_cal) sit outside it.
 
 Every figure below names the run that made it and says whether it comes from the extracted core,
-a schematic or the model. "Release run" is the release check that the README's results table
-records (``signoff run --release`` on both configurations, the core extracted, the limiters,
+a schematic or the model. "CI run" is the clean-clone CI run pinned to two cores that the README's
+results table records (``make test``, both configurations, the core extracted, the limiters,
 combiner and logic from their schematics and RTL). "Model bench" is the ``make model-params`` run of the model bench, which simulates the
 extracted core, the limiters and the combiner at code 16 and fits the model to them.
 
@@ -63,24 +63,25 @@ detector's balance is that of its own bench with ideal squares over eight sample
 ===============================================  =====  =====  =====  ====  ===============================
 Parameter                                        Min    Typ    Max    Unit  Run, netlist
 ===============================================  =====  =====  =====  ====  ===============================
-Output power at θ = 90                           11.17  13.04  13.77  dBm   power bench, release run, extracted
-Efficiency at θ = 90, drivers included           30.1   34.0   34.0   %     power bench, release run, extracted
-Efficiency at θ = 30 (missed, 15 specified)      7.1    8.3    9.1    %     power bench, release run, extracted
-DC power at θ = 90                                      59.2          mW    power bench, release run, extracted
-Null at θ = 0, ±8 ps (missed, 30 specified)      17.9          41.2   dB    system bench, release run, extracted
-The same over 8 mismatch samples (missed)        15.96         45.57  dB    system bench, release run, extracted
-P(θ = 90) / P(θ = 30), ±8 ps (missed)            6.51          9.49   dB    system bench, release run, extracted
-Clock cycles from release to done                9.24   9.24   9.24         system bench, release run, extracted
-Supply power, carriers stopped                   0.04   0.68   1.93   mW    idle bench, release run, extracted
-Limiter loop phase margin                        76.9   79.1   90.0   deg   limiter bench, release run, schematic
-Limiter start-up                                 0.86   0.96   2.42   ns    limiter bench, release run, schematic
+Output power at θ = 90                           11.16  13.04  13.77  dBm   power bench, CI run, extracted
+Efficiency at θ = 90, drivers included           30.1   34.0   34.0   %     power bench, CI run, extracted
+Efficiency at θ = 30 (missed, 15 specified)      7.2    8.3    9.0    %     power bench, CI run, extracted
+DC power at θ = 90                                      59.3          mW    power bench, CI run, extracted
+Null at θ = 0, ±8 ps (missed, 30 specified)      17.9          41.7   dB    system bench, CI run, extracted
+The same over 8 mismatch samples (missed)        16.42         40.93  dB    system bench, CI run, extracted
+P(θ = 90) / P(θ = 30), ±8 ps (missed)            6.50          9.48   dB    system bench, CI run, extracted
+Clock cycles from release to done                9.24   9.24   9.24         system bench, CI run, extracted
+Supply power, carriers stopped                   0.04   0.68   1.93   mW    idle bench, CI run, extracted
+Limiter loop phase margin                        76.9   79.1   90.0   deg   limiter bench, CI run, schematic
+Limiter start-up                                 0.86   0.96   2.42   ns    limiter bench, CI run, schematic
 Output power at θ = 90, code 16                  11.19  13.09  13.79  dBm   model bench, extracted
 Output power at θ = 30, code 16                  4.48   6.22   7.32   dBm   model bench, extracted
 Trim step, mean of 31                            0.64   0.87   1.24   ps    model bench, extracted
 Smallest trim step                               0.29   0.33   0.41   LSB   model bench, extracted
-Model against transistors at θ = 30              0.02   0.06   0.34   dB    model bench, model
+Model against transistors at θ = 30              0.02   0.06   0.34   dB    model bench, CI run, model
 Detector balance, 1σ of 8 (missed, 0.6 planned)         3.65          ps    phase_detector bench, schematic
-Core area                                               39977         µm²   core sign-off run, drawn
+Core area                                               39977         µm²   core configuration, CI run, drawn
+Supply and output path, kit typical values       0.050         0.081  Ω     layout/core.py, drawn
 ===============================================  =====  =====  =====  ====  ===============================
 
 The calibration logic passes its own checks: the logic bench (105 cases of skew and detector

@@ -539,6 +539,15 @@ Solver settings of the whole-stage runs
    by 0.05 to 0.4 dB, so the null's last tenth of a dB is numerical, not physical. The idle bench,
    where nothing switches, gives the same figures with 100 ps steps in a tenth of the time.
 
+   With these steps the first clean-clone CI run pinned to two cores took 99.9 minutes, against
+   the 100 that the project holds itself to. Its largest items were the 24 system runs (109
+   minutes of run time, two at once), the model bench (27), the four power runs (25, while the
+   core's configuration shared the cores) and the limiter bench (11). The model bench's
+   transients, core_power and the limiter bench then went to reltol 1e-3 (with 4 ps steps where
+   they had 2 ps): the model's agreement and smallest trim step moved by 0.001 dB and 0.0004 LSB,
+   core_pout_peak by 0.002 dB, and the limiter's figures not at all, in about 60% of the time. KLU
+   in the whole-stage benches gave every figure to the last digit printed.
+
 Logic left unknown without a reset edge
    With the first clock edge moved after the release, done never rose. The flops in Icarus reset
    on an edge of rst_n or of the clock, and rst_n was low from time zero with no clock edge

@@ -52,33 +52,36 @@ before a clock edge and read 9.24 cycles, which includes the co-simulation's out
 
 ## Results
 
-Every figure in the first table comes from the release check (`signoff run --release` on both
-configurations in a clean clone of this design), with the core simulated from its extraction (Magic,
-parallel fingers merged) and the limiters, combiner and calibration logic from their schematics and
-RTL. Its figures equal those of the earlier `make test` run to the last digit printed. The null,
-back-off and calibration time come from the system bench, the power and efficiency from the power
-bench (which calibrates first), and the mismatch rows from eight fixed-seed samples at typical. The
-skew is the delay injected into carrier B. signoff labels these rows "on the schematic" because
-the limiters and combiner are not drawn. The model rows compare the model with the extracted core
-(model bench), and the logic and flow rows run eldrix_cal in Icarus and in the OpenROAD flow.
+Every figure in the first table comes from the clean-clone CI run recorded under Simulation time
+(`.ci/run`, pinned to two cores), with the core simulated from its extraction (Magic, parallel
+fingers merged) and the limiters, combiner and calibration logic from their schematics and RTL.
+The null, back-off and calibration time come from the system bench, the power and efficiency from
+the power bench (which calibrates first, then measures θ = 90 and θ = 30 in one run), and the
+mismatch rows from eight fixed-seed samples at typical. Every window of these benches is placed
+from the done flag that tools/fourier.py reads in the run, and a run in which done never rose, or
+came too late for its windows, gives no figures. The skew is the delay injected into carrier B.
+signoff labels these rows "on the schematic" because the limiters and combiner are not drawn. The
+model rows compare the model with the extracted core (model bench), and the logic and flow rows
+run eldrix_cal in Icarus and in the OpenROAD flow.
 
 | Row | Limit | typical | slow_hot | slow_cold | fast_cold | Status |
 |---|---|---|---|---|---|---|
-| pout_peak, output power at θ = 90 | ≥ 11 dBm | 13.04 | 11.17 | 11.52 | 13.77 | met |
-| eff_peak, efficiency at θ = 90 | ≥ 28% | 34.0 | 30.1 | 32.6 | 33.1 | met |
-| eff_backoff, efficiency at θ = 30 | ≥ 15% | 8.3 | 7.1 | 7.8 | 9.1 | missed |
-| pdc_peak, DC power at θ = 90 | ≤ 60 mW | 59.2 | | | | met |
-| null at θ = 0, -8 ps / +8 ps | ≥ 30 dB | 34.9 / 17.9 | 31.5 / 22.9 | 27.0 / 26.2 | 41.2 / 20.1 | missed |
-| null_mismatch, 8 samples, both skews | ≥ 30 dB | 15.96 to 45.57 | | | | missed |
+| pout_peak, output power at θ = 90 | ≥ 11 dBm | 13.04 | 11.16 | 11.51 | 13.77 | met |
+| eff_peak, efficiency at θ = 90 | ≥ 28% | 34.0 | 30.1 | 32.6 | 33.0 | met |
+| eff_backoff, efficiency at θ = 30 | ≥ 15% | 8.3 | 7.2 | 7.8 | 9.0 | missed |
+| pdc_peak, DC power at θ = 90 | ≤ 60 mW | 59.3 | | | | met |
+| null at θ = 0, -8 ps / +8 ps | ≥ 30 dB | 35.3 / 17.9 | 31.3 / 23.0 | 26.8 / 26.3 | 41.7 / 20.1 | missed |
+| null_mismatch, 8 samples, both skews | ≥ 30 dB | 16.42 to 40.93 | | | | missed |
 | cal_cycles, reset release to done | ≤ 12 | 9.24 | 9.24 | 9.24 | 9.24 | met |
-| function_typical, P(θ = 90) / P(θ = 30), -8 / +8 ps | 4.5 to 7.5 dB | 7.27 / 9.49 | | | | missed |
-| function, the same at every corner | 4.5 to 7.5 dB | 7.27 / 9.49 | 7.41 / 9.36 | 7.55 / 9.37 | 6.51 / 8.14 | missed |
+| function_typical, P(θ = 90) / P(θ = 30), -8 / +8 ps | 4.5 to 7.5 dB | 7.26 / 9.48 | | | | missed |
+| function, the same at every corner | 4.5 to 7.5 dB | 7.26 / 9.48 | 7.39 / 9.35 | 7.52 / 9.35 | 6.50 / 8.13 | missed |
 | limiter_stability, loop phase margin | ≥ 45° | 79.1 | 82.3 | 90.0 | 76.9 | met |
 | limiter_startup | ≤ 20 ns | 0.96 | 1.26 | 2.42 | 0.86 | met |
 | recal_code, code change after a reset pulse at θ = 30 | ≤ 1 | 0 (code 31 both times) | | | | met |
-| idle_power, carriers stopped | ≤ 3 mW | 0.68 (samples 0.47 to 1.05) | 0.27 | 0.04 | 1.93 | met |
-| model_agreement, model against transistors at θ = 30 | ≤ 0.5 dB | 0.06 | 0.25 | 0.34 | 0.02 | met |
-| trim_monotonic (own row), smallest trim step | ≥ 0 LSB | 0.33 | 0.41 | 0.35 | 0.29 | met |
+| idle_power, carriers stopped | ≤ 3 mW | 0.68 (samples 0.47 to 1.03) | 0.27 | 0.04 | 1.93 | met |
+| model_agreement, model against transistors at θ = 30 | ≤ 0.5 dB | 0.06 | 0.26 | 0.34 | 0.02 | met |
+| trim_monotonic (own row), smallest trim step, extracted | ≥ 0 LSB | 0.33 | 0.41 | 0.35 | 0.29 | met |
+| trim_delay_monotonic (own row), smallest trim step, schematic | ≥ 0 LSB | 0.82 | | | | met |
 | logic_bench, failed checks around the model | 0 | 0 | | | | met |
 | logic_reset, unknown output bits in the reset test | 0 | 0 | | | | met |
 | flow_violations | 0 | 0 | | | | met |
@@ -86,30 +89,51 @@ the limiters and combiner are not drawn. The model rows compare the model with t
 | flow_hold_slack, slow and fast Liberty, 5% derate | ≥ 0 ns | 0.125 | | | | met |
 | final trim code, -8 / +8 ps | | 31 / 31 | 31 / 31 | 31 / 31 | 31 / 24 | |
 
+The recal bench calibrates with no skew, lets the source run at θ = 30 for a settled ten-cycle
+window (4.74 dBm into 50 Ω at typical, the same as the power bench), then pulses reset for one
+clock. The source, which sees done three clocks late, returns to θ = 90, and the second search
+ends at the same code. With today's detector both searches end at code 31, so the row does not
+yet show that the settle wait works.
+
 The three planted faults of the stage (B's compensation leg without its DC block, a decision of
 the wrong polarity in eldrix_cal, and one trim bank unit switched by the wrong bit) are each caught
-by their rows in the same run, and the core's fault (A's t4 tie without its via stack) by LVS.
+by their rows in the same run (idle_power_corners, logic_bench and trim_delay_monotonic), and the
+core's fault (A's t4 tie without its via stack) by LVS. Under the trim fault the trim cell's own
+bench reads a smallest step of -1.39 LSB at typical. The fault also moves the model's smallest
+step (to -1.67 LSB at typical in an earlier run), but CI catches it on the trim cell's bench,
+which takes one short run in place of the model bench at every corner.
 
-The release check ends in `SIGNOFF PASS` for the core and `SIGNOFF FAIL` for the stage, whose
-failures are the five rows still open (eff_backoff, null, null_mismatch, function_typical and
-function), so no release of the stage is cut. Without `--release` the same run ends in
-`SIGNOFF OPEN`.
+The run ends in `SIGNOFF PASS` for the core and `SIGNOFF OPEN` for the stage, whose only failures
+are the five rows still open (eff_backoff, null, null_mismatch, function_typical and function),
+so no release of the stage is cut.
 
 The drawn core alone (`signoff run signoff/core.toml`, same run) passes DRC and LVS and gives
 core_pout_peak, the extracted core with its limiters, combiner and load at θ = 90 and the trim at
-10000, of 13.10, 11.26, 11.66 and 13.79 dBm (limit 11 dBm). Its area is 39977 µm².
+10000, of 13.10, 11.26, 11.65 and 13.79 dBm (limit 11 dBm). Its area is 39977 µm². The vdd and
+vss pins are TopMetal2 straps over each branch's switches, and layout/core.py prints each path's
+resistance from its drawn shapes at the kit's typical sheet and via values, counted at the worst
+finger: 0.081 Ω from the vss pin to the NMOS sources, 0.050 Ω from the vdd pin to the PMOS
+sources, and 0.072 and 0.080 Ω from the NMOS and PMOS drains to the out pin, in each branch
+(limit 0.1 Ω, checked on every build). Magic's extraction, from which every simulation of the
+drawn core runs, is capacitance only, so no run sees these resistances. With the higher values
+of the kit's technology LEF the same paths come to 0.086 to 0.150 Ω, and the kit gives no
+temperature coefficient (signoff/pending, budget:wiring).
 
 The stretch rows (null 36 dB, efficiency 20% at θ = 30) are missed. The search ends at code 31 at nearly every corner and
 skew, and in one mismatch sample at 0: the drawn detector's latch is lopsided (its wiring couples
 the clock and the inputs onto one output far more than onto the other), so it reads B early
 whatever the skew, and the peak rows pass with the search at the range end. Even with a
 symmetric latch, the extracted trim cell moves B by only 0.8 ps a code, so -8 ps of skew falls
-outside the window at the slow corners. The efficiency at θ = 30 is out of reach for this output
-stage. The open items, with their reasons, are in `signoff/pending`, and the design failures
-behind them in doc/design_notes.rst. The same stage with the first-cut latch (1.5 µm precharge)
-ended at codes 31 and 0 at typical and at code 0 at both slow corners, and missed pout_peak and
-eff_peak at slow_hot (10.99 dBm, 27.9%) in a sign-off run that was stopped before its mismatch
-samples finished.
+outside the window at the slow corners. The open items, with their reasons, are in
+`signoff/pending`, and the design failures behind them in doc/design_notes.rst.
+
+The efficiency at θ = 30 is out of reach for this output stage. `make power-blocks` measures the
+DC power of each block on the schematic with the trim at the null code (datasheet, Power by
+block): at typical the drives take 19.8 of 37.2 mW at θ = 30, 1.87 times what ideal 50 ps ramps
+on the switch gates draw, and the stage gives 11.5%. Even with ideal gates and the detector
+stopped the slow corners stay at 12.1% (slow_hot) and 13.1% (slow_cold), because the stage's own
+AM-PM puts node B about 23° past -120° there and the combiner loses 53% of its input at back-off
+(doc/design_notes.rst, Efficiency at θ = 30 out of reach).
 
 ### Calibration against skew
 
@@ -157,6 +181,7 @@ run the whole stage with the core extracted, and the others run their block's sc
 | trim_delay | power | 1.11 mW | ≤ 0.5 mW |
 | output_stage | Ron NMOS, PMOS | 2.03 Ω, 3.16 Ω | about 2.9 Ω |
 | output_stage | drive power, switch power, a branch | 9.8 mW, 18.4 mW | drive ≤ 5 mW |
+| output_stage | power that ideal 50 ps ramps on the switch gates draw, a branch; drive over it | 5.32 mW (A), 5.06 mW (B); 1.87 | 1.5 to 1.8 |
 | output_stage | output into the peak branch load | 13.04 dBm | |
 | output_stage | input capacitance | 31.2 fF | about 25 fF |
 | phase_detector | balance with ideal squares into 1 pF | -1.19 ps | |
@@ -165,7 +190,7 @@ run the whole stage with the core extracted, and the others run their block's sc
 | combiner | section transfer ratio, phase difference | 1.000, 0.000° | within 1% and 0.5° |
 | combiner | net susceptance at out_a, out_b (θ = 90) | +25.1 mS, -25.2 mS | ±30 mS |
 | combiner | loss at θ = 90, at θ = 30 | 1.02 dB, 1.84 dB | ≤ 1 dB at θ = 90 |
-| null (extracted core) | null code at θ = 0, alignment code at θ = 90 | 16.8, 12.8 (step 4.0 codes) | window centre 15.5 |
+| null (extracted core) | null code at θ = 0, alignment code at θ = 90 | 16.9, 12.9 (step 4.0 codes) | window centre 15.5 |
 | detector_stage (extracted core) | balance at code 16 | no flip from -16 to +16 ps | null code + ½ LSB |
 
 The phase detector's own bench finds no balance between -10 and +30 ps at slow_hot and slow_cold,
@@ -174,17 +199,29 @@ detector_stage bench on the schematic gives the balance in the stage at every co
 
 ### Simulation time
 
-One system run of the extracted core at typical took 4.6 CPU-minutes (4.6 minutes of wall time)
-on an otherwise quiet machine, once the schedule was shortened and ngspice was kept at trtol 7
-with d_cosim, against 9.5 minutes before. The release check above, both configurations side by
-side after the layout and its extraction, took 65 minutes of wall time on 8 cores, well above the
-30 minutes aimed at. Its simulations and tools add up to 374 CPU-minutes, each counted from its
-start to its end while up to eight ran at once: 197 for the 24 system runs, 80 for the power runs,
-24 for the model bench, 22 for the planted trim fault (which runs the model bench again at every
-corner), 15 for the recal run and 2.3 for the flow. Before the model, logic and flow benches, a
-clean-clone `.ci/run` took 52 minutes and 305 CPU-minutes. Runs under eight-way load took about 1.8
-times their quiet time, so two cores should take about 105 to 115 minutes, close to the 120
-allowed. That is an estimate, not a run.
+The clean-clone CI run behind the tables above (`taskset -c 0,1 bash .ci/run` in a fresh clone
+with an empty HOME and nothing beside it but a copy of shared) took RUN_WALL minutes of wall time
+and RUN_CPU CPU-minutes (user and system, from /usr/bin/time). CI allows 120 minutes, and the
+project holds itself to 100 on two cores. No 8-core run was made. Runs under eight-way load took
+about 1.8 times their quiet time before, which would put an 8-core run of this CPU total near
+40 minutes, so the 30 minutes aimed at on 8 cores is counted as missed.
+
+Before this work, a clean-clone `.ci/run` on 8 cores took 60 minutes and 315 CPU-minutes, and
+the README estimated 105 to 115 minutes on two. On this machine a system run of the extracted core
+at typical took 7.7 CPU-minutes and a power run 6.2 (`/usr/bin/time`, the two at once, with
+other simulations on the machine's other cores), and a first two-core run of this work, before the last step below,
+took 99.9 minutes and 194 CPU-minutes. What brought it down, each step kept only where
+the figures at typical and slow_hot stayed within 0.05 dB and the final code the same (doc/design_notes.rst,
+Benches):
+
+| Step | Saving |
+|---|---|
+| one power run a corner, measuring θ = 90 and θ = 30 after one calibration | 4 runs of the whole stage |
+| the planted trim fault on a row of the trim cell's own bench at typical | the model bench at four corners (about 24 CPU-minutes) for one 2.5-minute run |
+| windows placed from done and sized from measured settling | 0.9 ns of the system run's 85 ns |
+| the whole-stage benches at reltol 1e-3 with 4 ps steps | about half of each system, power and recal run: 3.8 CPU-minutes a system run |
+| the idle bench with 100 ps steps | 50 s a run to 5 s, 16 runs |
+| the model, core_power and limiter benches at reltol 1e-3, and KLU in the whole stage | about 40% of the model and limiter runs, 5% of the whole stage's |
 
 ## Running it
 
@@ -226,12 +263,13 @@ it uses, runs `make test` and prints `signoff/pending`.
 | Path | Contents |
 |---|---|
 | cells/ | one subcircuit a block: limiter, trim_delay, output_stage, phase_detector, combiner, and the levels above (core, eldrix) |
-| layout/ | core.py, which draws the core from the kit's PCells, and png.py, which draws its picture |
+| layout/ | core.py, which draws the core from the kit's PCells, wiring.py, which gives the resistance of its supply and output paths from the kit's sheet and via values, and png.py, which draws its picture |
 | rtl/eldrix_cal.sv | calibration logic |
 | model/ | the real-number model (eldrix_model.sv) and a top that runs it at a point or over a sweep |
 | flow/ | the OpenROAD flow of eldrix_cal (run.sh), its constraints and its timing and check scripts |
 | benches/ | ngspice testbenches; stage.inc is the whole stage with its carriers, combiner and logic, and fixed_code.inc the stage at a fixed trim code with no logic |
-| tools/fourier.py | fundamental, output power, efficiency and the null fit over windows of carrier cycles |
+| tools/fourier.py | fundamental, output power, efficiency and the null fit over windows of carrier cycles placed from done |
+| tools/power_blocks.py | DC power of each block, RF power and efficiency of the power_blocks bench |
 | tools/merge_fingers.py | writes each group of identical parallel fingers of the extracted core as one device |
 | tools/model_bench.py | the model bench: block runs of benches/model/ at one corner, the model's fit and its comparison with the transistors |
 | tools/sweeps.py, tools/plots.py | the summary of the model's sweeps and the datasheet's curves |
