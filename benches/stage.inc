@@ -14,7 +14,9 @@ vdd vdd 0 {vdd}
 * The whole stage runs at ngspice's default reltol with steps of at most 4 ps, in about half the
 * time of reltol 1e-4 and 2 ps. Power, back-off, null and final code moved by at most 0.02 dB and
 * no code (power and system benches at typical, slow_hot and fast_cold with +8 ps, extracted core).
-* KLU gives the same figures to the last digit printed, about 5% sooner.
+* KLU gives the same figures to the last digit printed at typical and slow_hot, about 5% sooner.
+* Where the detector never leaves the state it starts in, rounding alone picks that state, and
+* the search runs to one end or the other (mismatch sample 6 ends at 0 with KLU and 31 without).
 .option reltol=1e-3 klu
 
 * Time since the carrier source saw done, 1 V a ns. It starts as source_done, the done flag as the

@@ -68,7 +68,7 @@ Efficiency at θ = 90, drivers included           30.1   34.0   34.0   %     pow
 Efficiency at θ = 30 (missed, 15 specified)      7.2    8.3    9.0    %     power bench, CI run, extracted
 DC power at θ = 90                                      59.3          mW    power bench, CI run, extracted
 Null at θ = 0, ±8 ps (missed, 30 specified)      17.9          41.7   dB    system bench, CI run, extracted
-The same over 8 mismatch samples (missed)        16.42         40.93  dB    system bench, CI run, extracted
+The same over 8 mismatch samples (missed)        14.21         40.31  dB    system bench, CI run, extracted
 P(θ = 90) / P(θ = 30), ±8 ps (missed)            6.50          9.48   dB    system bench, CI run, extracted
 Clock cycles from release to done                9.24   9.24   9.24         system bench, CI run, extracted
 Supply power, carriers stopped                   0.04   0.68   1.93   mW    idle bench, CI run, extracted

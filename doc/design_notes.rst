@@ -546,7 +546,17 @@ Solver settings of the whole-stage runs
    transients, core_power and the limiter bench then went to reltol 1e-3 (with 4 ps steps where
    they had 2 ps): the model's agreement and smallest trim step moved by 0.001 dB and 0.0004 LSB,
    core_pout_peak by 0.002 dB, and the limiter's figures not at all, in about 60% of the time. KLU
-   in the whole-stage benches gave every figure to the last digit printed.
+   in the whole-stage benches gave every figure to the last digit printed at typical and
+   slow_hot, and the final run took 81.7 minutes and 158 CPU-minutes.
+
+   KLU did change one mismatch sample. In sample 6 at typical the search ended at code 31 for both
+   skews with the default solver and at code 0 with KLU (null 40.9 against 14.2 dB at -8 ps). A
+   rerun of that sample with the detector's nodes saved shows why: in both runs the latch output
+   oa stays above 0.57 V from the second control cycle on while ob falls to 0.01 to 0.2 V, and the
+   SR latch keeps the state it took in the first nanoseconds through every decision (early high throughout with the default
+   solver, low throughout with KLU). The detector's decision there is set by rounding, not by the
+   phase, which is finding 41 at typical. The setting stays, and the sample is listed under
+   null_mismatch.
 
 Logic left unknown without a reset edge
    With the first clock edge moved after the release, done never rose. The flops in Icarus reset

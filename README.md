@@ -71,7 +71,7 @@ run eldrix_cal in Icarus and in the OpenROAD flow.
 | eff_backoff, efficiency at θ = 30 | ≥ 15% | 8.3 | 7.2 | 7.8 | 9.0 | missed |
 | pdc_peak, DC power at θ = 90 | ≤ 60 mW | 59.3 | | | | met |
 | null at θ = 0, -8 ps / +8 ps | ≥ 30 dB | 35.3 / 17.9 | 31.3 / 23.0 | 26.8 / 26.3 | 41.7 / 20.1 | missed |
-| null_mismatch, 8 samples, both skews | ≥ 30 dB | 16.42 to 40.93 | | | | missed |
+| null_mismatch, 8 samples, both skews | ≥ 30 dB | 14.21 to 40.31 | | | | missed |
 | cal_cycles, reset release to done | ≤ 12 | 9.24 | 9.24 | 9.24 | 9.24 | met |
 | function_typical, P(θ = 90) / P(θ = 30), -8 / +8 ps | 4.5 to 7.5 dB | 7.26 / 9.48 | | | | missed |
 | function, the same at every corner | 4.5 to 7.5 dB | 7.26 / 9.48 | 7.39 / 9.35 | 7.52 / 9.35 | 6.50 / 8.13 | missed |
@@ -80,7 +80,7 @@ run eldrix_cal in Icarus and in the OpenROAD flow.
 | recal_code, code change after a reset pulse at θ = 30 | ≤ 1 | 0 (code 31 both times) | | | | met |
 | idle_power, carriers stopped | ≤ 3 mW | 0.68 (samples 0.47 to 1.03) | 0.27 | 0.04 | 1.93 | met |
 | model_agreement, model against transistors at θ = 30 | ≤ 0.5 dB | 0.06 | 0.26 | 0.34 | 0.02 | met |
-| trim_monotonic (own row), smallest trim step, extracted | ≥ 0 LSB | 0.33 | 0.41 | 0.35 | 0.29 | met |
+| trim_monotonic (own row), smallest trim step, extracted | ≥ 0 LSB | 0.33 | 0.41 | 0.35 | 0.28 | met |
 | trim_delay_monotonic (own row), smallest trim step, schematic | ≥ 0 LSB | 0.82 | | | | met |
 | logic_bench, failed checks around the model | 0 | 0 | | | | met |
 | logic_reset, unknown output bits in the reset test | 0 | 0 | | | | met |
@@ -120,7 +120,7 @@ of the kit's technology LEF the same paths come to 0.086 to 0.150 Ω, and the ki
 temperature coefficient (signoff/pending, budget:wiring).
 
 The stretch rows (null 36 dB, efficiency 20% at θ = 30) are missed. The search ends at code 31 at nearly every corner and
-skew, and in one mismatch sample at 0: the drawn detector's latch is lopsided (its wiring couples
+skew, and in two mismatch samples at 0: the drawn detector's latch is lopsided (its wiring couples
 the clock and the inputs onto one output far more than onto the other), so it reads B early
 whatever the skew, and the peak rows pass with the search at the range end. Even with a
 symmetric latch, the extracted trim cell moves B by only 0.8 ps a code, so -8 ps of skew falls
@@ -200,8 +200,8 @@ detector_stage bench on the schematic gives the balance in the stage at every co
 ### Simulation time
 
 The clean-clone CI run behind the tables above (`taskset -c 0,1 bash .ci/run` in a fresh clone
-with an empty HOME and nothing beside it but a copy of shared) took RUN_WALL minutes of wall time
-and RUN_CPU CPU-minutes (user and system, from /usr/bin/time). CI allows 120 minutes, and the
+with an empty HOME and nothing beside it but a copy of shared) took 81.7 minutes of wall time
+and 158 CPU-minutes (user and system, from /usr/bin/time). CI allows 120 minutes, and the
 project holds itself to 100 on two cores. No 8-core run was made. Runs under eight-way load took
 about 1.8 times their quiet time before, which would put an 8-core run of this CPU total near
 40 minutes, so the 30 minutes aimed at on 8 cores is counted as missed.
@@ -221,7 +221,7 @@ Benches):
 | windows placed from done and sized from measured settling | 0.9 ns of the system run's 85 ns |
 | the whole-stage benches at reltol 1e-3 with 4 ps steps | about half of each system, power and recal run: 3.8 CPU-minutes a system run |
 | the idle bench with 100 ps steps | 50 s a run to 5 s, 16 runs |
-| the model, core_power and limiter benches at reltol 1e-3, and KLU in the whole stage | about 40% of the model and limiter runs, 5% of the whole stage's |
+| the model, core_power and limiter benches at reltol 1e-3, and KLU in the whole stage | about 40% of the model and limiter runs, 5% of the whole stage's; KLU moved mismatch sample 6 from code 31 to code 0, where the detector keeps the state it starts in (doc/design_notes.rst) |
 
 ## Running it
 
