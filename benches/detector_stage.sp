@@ -1,11 +1,15 @@
 detector_stage: the detector's balance in the whole stage at theta = 90, trim fixed, no logic
 
 * B is delayed by skew (ps) at the fixed code. Higher codes delay B by one LSB each, so
-* the balance at code 16 reads as a code by (16 * LSB - balance_ps) / LSB.
+* the balance at code 16 reads as a code by (16 * LSB + balance_ps) / LSB.
 .param skew=0 code=16
 .param freq=2.45e9 edge=37.5e-12
 
+* the detector's SR latch starts with early high (1 V) or low (0 V)
+.param early_start=1
+
 .include fixed_code.inc
+.ic v(early)={early_start}
 
 * carrier B, in phase with A as while calibrating
 bcarrier_b source_b 0 v = {vdd} * trapezoid(freq * (time - skew * 1e-12))

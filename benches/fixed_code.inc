@@ -20,7 +20,8 @@ vt2 t2 0 {vdd * bit(2)}
 vt3 t3 0 {vdd * bit(3)}
 vt4 t4 0 {vdd * bit(4)}
 
-xstage in_a in_b out_a out_b t0 t1 t2 t3 t4 early vdd 0 eldrix
+* detector running
+xstage in_a in_b out_a out_b t0 t1 t2 t3 t4 0 early vdd 0 eldrix
 xcombiner out_a out_b rf 0 combiner
 rload rf 0 50
 

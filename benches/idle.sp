@@ -10,8 +10,8 @@ vsource_b source_b 0 0
 rsource_a source_a in_a 50
 rsource_b source_b in_b 50
 
-* trim held at its reset code 10000
-xstage in_a in_b out_a out_b 0 0 0 0 vdd early vdd 0 eldrix
+* trim held at its reset code 10000, the detector not stopped
+xstage in_a in_b out_a out_b 0 0 0 0 vdd 0 early vdd 0 eldrix
 xcombiner out_a out_b rf 0 combiner
 rload rf 0 50
 

@@ -20,7 +20,7 @@ clb b 0 1p
 * detector, with ammeters on its inputs
 vma a ain 0
 vmb b bin 0
-xdut ain bin early vpd 0 phase_detector
+xdut ain bin 0 early vpd 0 phase_detector
 
 * calibration logic input buffer and its flop
 xbuffer sampled early vdd 0 sg13g2_buf_1

@@ -1,7 +1,12 @@
 * eldrix output power and efficiency after calibration, at theta = 90 and then at theta = 30
 .param b_skew=0
 
+* The detector's SR latch starts with early high (1 V) or low (0 V). Left to the operating point
+* it takes one state or the other, and on a chip it can power up either way.
+.param early_start=1
+
 .include stage.inc
+.ic v(early)={early_start}
 
 * Source schedule, in seconds after the source saw done: theta = 90 (carriers in phase) for a
 * window, a 1 ns step to theta = 30 (B lags A by 120 degrees), and a second window there. Each
@@ -18,7 +23,7 @@
 vreset reset_n 0 pwl(0 {vdd} 200p {vdd} 300p 0 {release} 0 {release + 100p} {vdd})
 vfollow source_done done 0
 
-.save v(rf) i(vdd) v(done)
+.save v(rf) i(vdd) v(done) v(t0) v(t1) v(t2) v(t3) v(t4)
 
 * ngspice runs a deck twice when it has both .meas cards and a .control
 * section, so every measure is made in the control section.
@@ -32,6 +37,12 @@ vfollow source_done done 0
 set wr_singlescale
 set wr_vecnames
 tran 4p $&stop
+
+* final code
+let bits = 16 * (v(t4) gt supply / 2) + 8 * (v(t3) gt supply / 2) + 4 * (v(t2) gt supply / 2) + 2 * (v(t1) gt supply / 2) + (v(t0) gt supply / 2)
+let code_at = stop - 10e-12
+meas tran trim_code find bits at=$&code_at
+
 wrdata waves.dat v(rf) i(vdd) v(done)
 echo "freq $&carrier" > windows.txt
 echo "vdd $&supply" >> windows.txt

@@ -53,7 +53,8 @@ xdrive_a delayed_a gate_n_a gate_p_a drive_a 0 output_drive
 xdrive_b delayed_b gate_n_b gate_p_b drive_b 0 output_drive
 xswitch_a gate_n_a gate_p_a out_a switch_a 0 output_switch
 xswitch_b gate_n_b gate_p_b out_b switch_b 0 output_switch
-xdetector out_a out_b early detector 0 phase_detector
+* detector stopped, as once calibration is done
+xdetector out_a out_b detector early detector 0 phase_detector
 
 * Combiner and load. The sensing sources read the current into each combiner input.
 vsense_a out_a combiner_a 0
@@ -65,6 +66,8 @@ rload rf 0 50
 .ic v(xcombiner.ma)={vdd/2} v(xcombiner.mb)={vdd/2} v(xcombiner.da)={vdd/2} v(xcombiner.db)={vdd/2}
 + v(xcombiner.mca)={vdd/2} v(xcombiner.mcb)={vdd/2} v(in_a)={vdd/2} v(in_b)={vdd/2}
 
+* With trapezoidal integration fast_cold stopped 75 fs into the run (timestep too small at out_a).
+.option method=gear
 .save v(out_a) v(out_b) v(rf) i(vsense_a) i(vsense_b) i(vdrive_a) i(vdrive_b) i(vswitch_a)
 + i(vswitch_b) i(vtrim) i(vdetector) i(vlimiter)
 

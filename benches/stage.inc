@@ -15,8 +15,6 @@ vdd vdd 0 {vdd}
 * time of reltol 1e-4 and 2 ps. Power, back-off, null and final code moved by at most 0.02 dB and
 * no code (power and system benches at typical, slow_hot and fast_cold with +8 ps, extracted core).
 * KLU gives the same figures to the last digit printed at typical and slow_hot, about 5% sooner.
-* Where the detector never leaves the state it starts in, rounding alone picks that state, and
-* the search runs to one end or the other (mismatch sample 6 ends at 0 with KLU and 31 without).
 .option reltol=1e-3 klu
 
 * Time since the carrier source saw done, 1 V a ns. It starts as source_done, the done flag as the
@@ -36,7 +34,7 @@ bcarrier_b source_b 0 v = {vdd} * trapezoid(freq * (time - b_skew) - offset_deg(
 rsource_a source_a in_a 50
 rsource_b source_b in_b 50
 
-xstage in_a in_b out_a out_b t0 t1 t2 t3 t4 early vdd 0 eldrix
+xstage in_a in_b out_a out_b t0 t1 t2 t3 t4 detector_stop early vdd 0 eldrix
 xcombiner out_a out_b rf 0 combiner
 rload rf 0 50
 
@@ -54,3 +52,5 @@ xbuffer_t3 t3 t3_logic vdd 0 sg13g2_buf_1
 xbuffer_t2 t2 t2_logic vdd 0 sg13g2_buf_1
 xbuffer_t1 t1 t1_logic vdd 0 sg13g2_buf_1
 xbuffer_t0 t0 t0_logic vdd 0 sg13g2_buf_1
+* the detector stops once done is high
+xbuffer_stop detector_stop done vdd 0 sg13g2_buf_1

@@ -1,5 +1,5 @@
 * eldrix core: both trim cells, both output stages and the phase detector
-.subckt core in_a in_b out_a out_b t0 t1 t2 t3 t4 early vdd vss
+.subckt core in_a in_b out_a out_b t0 t1 t2 t3 t4 stop early vdd vss
 
 * branch A, trim tied to mid-code 10000
 xtrim_a in_a delayed_a centre_a vss vss vss vss vdd vdd vss trim_delay
@@ -13,10 +13,10 @@ xout_b delayed_b out_b vdd vss output_stage
 * 17.6, 21.3 and 11.5 on the schematic (typical, slow_hot, slow_cold, fast_cold; null bench),
 * where +-8 ps of skew stays inside the window at every corner. B leads A more at the slow corners
 * than any delay element here tracks, so the slow corners sit high in the window and fast_cold
-* low. The extracted core puts the null at 16.9, 27.0, 30.7 and 15.0 with a smaller step, and
+* low. The extracted core puts the null at 17.7, 27.8, 31.5 and 15.6 with a smaller step, and
 * -8 ps no longer fits at the slow corners.
 xcentre centre_b vss cap_cmim w=8.15u l=8.15u
 
-xdetector out_a out_b early vdd vss phase_detector
+xdetector out_a out_b stop early vdd vss phase_detector
 
 .ends core

@@ -25,6 +25,8 @@ in_a, in_b      eldrix       input      rail-to-rail carriers from 50 Ω with 30
                                         by 180 - 2θ degrees
 out_a, out_b    eldrix       output     branch outputs, into the combiner's two inputs
 t0 to t4        eldrix       input      branch B's trim code, from eldrix_cal through buffers
+stop            eldrix       input      stops the detector, from eldrix_cal's done through a buffer;
+                                        while it is high the detector draws no supply current
 early           eldrix       output     the detector's decision, high while B is early
 rf              combiner     output     RF power into 50 Ω
 clk             eldrix_cal   input      control clock, 153 MHz, asynchronous to the carriers
@@ -57,31 +59,32 @@ Minimum, typical and maximum are taken over the four corners (typical, slow_hot 
 exists, over its eight fixed-seed samples at typical. The skew is the delay injected into carrier B.
 The null and the back-off ratio are given over both skews (-8 and +8 ps) and all corners, and the
 detector's balance is that of its own bench with ideal squares over eight samples at typical
-(``signoff sim signoff/eldrix.toml phase_detector --corner typical --samples 8``), from -7.0 to
-+4.1 ps.
+(``signoff sim signoff/eldrix.toml phase_detector --corner typical --samples 8``), from +7.8 to
++13.8 ps.
 
 ===============================================  =====  =====  =====  ====  ===============================
 Parameter                                        Min    Typ    Max    Unit  Run, netlist
 ===============================================  =====  =====  =====  ====  ===============================
-Output power at θ = 90                           11.16  13.04  13.77  dBm   power bench, CI run, extracted
-Efficiency at θ = 90, drivers included           30.1   34.0   34.0   %     power bench, CI run, extracted
-Efficiency at θ = 30 (missed, 15 specified)      7.2    8.3    9.0    %     power bench, CI run, extracted
-DC power at θ = 90                                      59.3          mW    power bench, CI run, extracted
-Null at θ = 0, ±8 ps (missed, 30 specified)      17.9          41.7   dB    system bench, CI run, extracted
-The same over 8 mismatch samples (missed)        14.21         40.31  dB    system bench, CI run, extracted
-P(θ = 90) / P(θ = 30), ±8 ps (missed)            6.50          9.48   dB    system bench, CI run, extracted
+Output power at θ = 90                           11.14  13.05  13.77  dBm   power bench, CI run, extracted
+Efficiency at θ = 90, drivers included           30.5   34.6   34.6   %     power bench, CI run, extracted
+Efficiency at θ = 30 (missed, 15 specified)      7.5    8.7    9.4    %     power bench, CI run, extracted
+DC power at θ = 90                                      58.3          mW    power bench, CI run, extracted
+Null at θ = 0, ±8 ps (missed, 30 specified)      20.8          44.7   dB    system bench, CI run, extracted
+The same over 8 mismatch samples (missed)        16.78         48.84  dB    system bench, CI run, extracted
+P(θ = 90) / P(θ = 30), ±8 ps (missed)            6.46          9.23   dB    system bench, CI run, extracted
 Clock cycles from release to done                9.24   9.24   9.24         system bench, CI run, extracted
-Supply power, carriers stopped                   0.04   0.68   1.93   mW    idle bench, CI run, extracted
+Supply power, carriers stopped                   0.04   0.69   1.93   mW    idle bench, CI run, extracted
 Limiter loop phase margin                        76.9   79.1   90.0   deg   limiter bench, CI run, schematic
 Limiter start-up                                 0.86   0.96   2.42   ns    limiter bench, CI run, schematic
-Output power at θ = 90, code 16                  11.19  13.09  13.79  dBm   model bench, extracted
-Output power at θ = 30, code 16                  4.48   6.22   7.32   dBm   model bench, extracted
-Trim step, mean of 31                            0.64   0.87   1.24   ps    model bench, extracted
-Smallest trim step                               0.29   0.33   0.41   LSB   model bench, extracted
-Model against transistors at θ = 30              0.02   0.06   0.34   dB    model bench, CI run, model
-Detector balance, 1σ of 8 (missed, 0.6 planned)         3.65          ps    phase_detector bench, schematic
-Core area                                               39977         µm²   core configuration, CI run, drawn
-Supply and output path, kit typical values       0.050         0.081  Ω     layout/core.py, drawn
+Output power at θ = 90, code 16                  11.14  13.09  13.79  dBm   model bench, extracted
+Output power at θ = 30, code 16                  4.53   6.29   7.38   dBm   model bench, extracted
+Trim step, mean of 31                            0.64   0.87   1.23   ps    model bench, extracted
+Smallest trim step                               0.29   0.33   0.42   LSB   model bench, extracted
+Model against transistors at θ = 30              0.02   0.06   0.36   dB    model bench, CI run, model
+Detector balance, 1σ of 8 (missed, 0.6 planned)         1.97          ps    phase_detector bench, schematic
+Detector supply power while calibrating                 1.85          mW    phase_detector bench, schematic
+Core area                                               47062         µm²   core configuration, CI run, drawn
+Supply and output path, kit typical values       0.043         0.081  Ω     layout/core.py, drawn
 ===============================================  =====  =====  =====  ====  ===============================
 
 The calibration logic passes its own checks: the logic bench (105 cases of skew and detector
@@ -91,11 +94,15 @@ routes eldrix_cal with no violation and 2.28 ns of setup slack and 0.125 ns of h
 slow and fast Liberty corners with a 5% derate (logic and flow benches, run of ``make logic`` and
 ``make flow``).
 
-The rows marked missed are open. The drawn detector's latch is lopsided, so in the transistors
-the search ends at code 31 at nearly every corner and skew, and the null and the back-off ratio
-follow from that code rather than from the skew. The efficiency at θ = 30 is out of reach for this
-output stage. The reasons, with the attempts made, are in doc/design_notes.rst and the open items
-in signoff/pending.
+The power, efficiency and DC power at θ = 90 hold whichever state the detector's SR latch powers
+up in. The power bench runs each corner with the latch started both ways, and the search ends at
+the same code from both (code 31 at every corner), so the figures above are those of both starts.
+The rows marked missed are open. The detector balances late (at code 16, +9.9 ps of skew at
+typical and +12.6 ps at fast_cold, none within ±16 ps at the slow corners, detector_stage bench on
+the extracted core), so the search ends at code 31 in six of the eight corner runs, and the null
+and the back-off ratio follow from that code rather than from the skew. The efficiency at θ = 30
+is out of reach for this output stage. The reasons, with the attempts made, are in
+doc/design_notes.rst and the open items in signoff/pending.
 
 Power by block
 --------------
@@ -114,19 +121,23 @@ an ideal stage.
 mW unless given                 typical, code 12     slow_hot, code 18    slow_cold, code 21   fast_cold, code 11
 ==============================  ===================  ===================  ===================  ===================
 Drive A                         9.77 / 9.94          7.07 / 7.35          7.19 / 7.43          12.76 / 12.77
-Drive B                         9.66 / 9.91          7.00 / 7.29          7.12 / 7.38          12.60 / 12.75
-Switches A                      18.09 / 6.15         12.56 / 3.46         12.37 / 2.86         21.17 / 9.89
-Switches B                      18.03 / 6.56         14.13 / 5.15         14.00 / 4.38         20.79 / 7.81
+Drive B                         9.66 / 9.91          7.00 / 7.29          7.12 / 7.38          12.59 / 12.75
+Switches A                      18.10 / 6.14         12.55 / 3.46         12.36 / 2.87         21.18 / 9.87
+Switches B                      18.02 / 6.56         14.11 / 5.14         13.98 / 4.38         20.78 / 7.82
 Trim cells, both                2.56 / 2.56          2.03 / 2.03          2.03 / 2.03          3.18 / 3.18
-Phase detector                  1.08 / 1.08          0.78 / 0.81          0.76 / 0.81          1.43 / 1.39
+Phase detector, stopped         0.02 / 0.02          0.02 / 0.01          0.02 / 0.01          0.03 / 0.03
 Limiters, both                  1.04 / 1.04          0.68 / 0.68          0.69 / 0.69          1.35 / 1.35
-Total DC power                  60.23 / 37.24        44.25 / 26.76        44.16 / 25.58        73.27 / 49.14
-RF power into the combiner      25.90 / 7.36         17.54 / 4.84         19.18 / 4.91         29.68 / 9.11
-RF power into 50 Ω              20.44 / 4.26         13.41 / 2.28         14.66 / 2.30         23.95 / 5.63
-The same, dBm                   13.11 / 6.30         11.27 / 3.58         11.66 / 3.62         13.79 / 7.50
-Efficiency, %                   33.9 / 11.5          30.3 / 8.5           33.2 / 9.0           32.7 / 11.5
-Node phase of B against A, °    -3.5 / -132.6        -16.2 / -142.6       -16.9 / -142.8       -0.5 / -126.3
+Total DC power                  59.17 / 36.16        43.46 / 25.96        43.39 / 24.79        71.86 / 47.76
+RF power into the combiner      25.92 / 7.37         17.54 / 4.84         19.18 / 4.92         29.71 / 9.13
+RF power into 50 Ω              20.46 / 4.27         13.41 / 2.28         14.66 / 2.31         23.98 / 5.64
+The same, dBm                   13.11 / 6.30         11.27 / 3.59         11.66 / 3.63         13.80 / 7.51
+Efficiency, %                   34.6 / 11.8          30.9 / 8.8           33.8 / 9.3           33.4 / 11.8
+Node phase of B against A, °    -3.5 / -132.6        -16.2 / -142.6       -16.9 / -142.8       -0.5 / -126.2
 ==============================  ===================  ===================  ===================  ===================
+
+The detector is stopped in these runs, as it is once calibration is done, and draws only its
+common-mode divider's current. The runs use gear integration, because the trapezoidal rule stopped
+75 fs into the fast_cold run.
 
 The drive's power against the power that the switch gates draw from ideal ramps comes from the
 output_stage bench (``signoff sim signoff/eldrix.toml output_stage`` at the four corners,
@@ -158,7 +169,7 @@ Output power and efficiency against θ, from the model at each corner with the t
 
 The null at θ = 0 after the model's own search, against the injected skew (model, with a
 detector of no offset). This is what the search would give with a detector that balances where
-the model's does. The transistors' search does not follow the skew today (see above).
+the model's does. The transistors' search ends at code 31 at most corners today (see above).
 
 .. image:: null_skew.png
 
@@ -183,22 +194,22 @@ search miss is a grid point whose null is under 30 dB.
 ================================  =========  =========  ==========  ==========
 Model figure                      typical    slow_hot   slow_cold   fast_cold
 ================================  =========  =========  ==========  ==========
-Output at θ = 90, code 16         13.10 dBm  11.19 dBm  11.52 dBm   13.79 dBm
-Output at θ = 30, code 16         6.16 dBm   4.22 dBm   4.55 dBm    7.31 dBm
-Efficiency at θ = 90              32.4%      27.3%      29.2%       32.3%
-Efficiency at θ = 30              10.5%      9.0%       9.7%        10.8%
-Skews with a null of 30 dB        -16.5 to   -2.5 to    -13.0 to    -13.5 to
-                                  +19.0 ps   +3.0 ps    +20.0 ps    +14.0 ps
-Least null within ±8 ps           34.9 dB    29.6 dB    30.8 dB     39.2 dB
-Search misses                     27 of 189  76 of 189  37 of 189   63 of 189
-Least null over the grid          25.5 dB    23.1 dB    22.8 dB     22.4 dB
+Output at θ = 90, code 16         13.09 dBm  11.13 dBm  11.45 dBm   13.79 dBm
+Output at θ = 30, code 16         6.23 dBm   4.26 dBm   4.57 dBm    7.36 dBm
+Efficiency at θ = 90              32.9%      27.5%      29.3%       32.8%
+Efficiency at θ = 30              10.9%      9.3%       10.0%       11.2%
+Skews with a null of 30 dB        -16.0 to   -2.0 to    -12.5 to    -13.5 to
+                                  +19.5 ps   +1.0 ps    +20.0 ps    +14.5 ps
+Least null within ±8 ps           35.2 dB    29.1 dB    30.2 dB     39.2 dB
+Search misses                     27 of 189  82 of 189  38 of 189   63 of 189
+Least null over the grid          24.8 dB    22.7 dB    22.5 dB     22.0 dB
 ================================  =========  =========  ==========  ==========
 
-The model's supply current reads 2 to 9% above the transistors' (model bench), so its efficiency
+The model's supply current reads 2 to 10% above the transistors' (model bench), so its efficiency
 figures sit below the power bench's. The search aligns the node phases at θ = 90 and the null lies
-at θ = 0, and the model puts the null 1 to 4 codes above where the search ends (the step from
+at θ = 0, and the model puts the null 2 to 4 codes above where the search ends (the step from
 alignment to null). At slow_hot that step alone leaves the null near 30 dB for every skew, which
 is why the plan asks for a detector balanced at the null code plus half a step rather than at
-zero. The model also places the null lower in the window than the transistors do (codes 14.7,
-20.6, 22.8 and 13.9 at no skew, against 16.8, 26.8, 30.6 and 14.9 from the null bench on the
+zero. The model also places the null lower in the window than the transistors do (codes 15.5,
+21.0, 23.1 and 14.6 at no skew, against 17.7, 27.8, 31.5 and 15.6 from the null bench on the
 extracted core), so its null curve is a guide to the shape, not to the codes.

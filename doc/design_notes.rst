@@ -291,17 +291,18 @@ The step from alignment to the null grows at the slow corners
    corners. The detector's bias has to follow it (see Phase detector).
 
 Trim step smaller in the extracted core
-   The null bench on the extracted core at typical puts the null at codes 26.9, 16.8 and 7.8
-   with -8, 0 and +8 ps of skew, so one code moves B by 0.79 to 0.89 ps there, against 1.00 ps
-   from the trim_delay bench on the schematic at typical. With no skew the null lies at code 16.8 at
-   typical, 26.8 at slow_hot, 30.6 at slow_cold and 14.9 at fast_cold (null bench, extracted),
-   so -8 ps of skew asks for codes past 31 at both slow corners. The extracted trim cell has not
+   The null bench on the extracted core at typical puts the null at codes 27.9, 17.7 and 8.6
+   with -8, 0 and +8 ps of skew, so one code moves B by 0.78 to 0.89 ps there, against 1.00 ps
+   from the trim_delay bench on the schematic at typical. With no skew the null lies at code 17.7 at
+   typical, 27.8 at slow_hot, 31.5 at slow_cold and 15.6 at fast_cold (null bench, extracted),
+   so -8 ps of skew asks for codes past 31 at both slow corners, and at slow_cold even no skew does. The extracted trim cell has not
    been simulated on its own, so the loss is not yet traced to a node. This is open.
 
 Phase detector
 --------------
 
-The core holds the first detector described below, which is drawn. A second scheme (a race of
+The core holds the first detector described below, resized and drawn again as the last note of
+this section describes. A second scheme (a race of
 two ramps behind squared fundamentals) was built and measured and then set aside, because its
 squarers did not switch at the slow corners and its offset was 3.98 ps (1σ). Its review is in
 doc/design_review.rst.
@@ -383,9 +384,9 @@ Balance short of the null at the slow corners
    slow, and moved slow_hot by +5.5 ps against +3.5 ps at typical. Raising the common mode
    (rtop 25 µm) added about 3 ps at every corner, fast_cold included, so it was left out.
 
-The balance at code 16 against its target (detector_stage bench, schematic, seven steps of
-0.25 ps). The target is (null code + 0.5 - 16) LSB, with the null codes and LSBs from the null
-and trim_delay benches.
+With the sizes of that time, the balance at code 16 against its target (detector_stage bench,
+schematic, seven steps of 0.25 ps). The target is (null code + 0.5 - 16) LSB, with the null codes
+and LSBs from the null and trim_delay benches.
 
 ===========  ==========  ==========  ==========  ==========
 Corner       typical     slow_hot    slow_cold   fast_cold
@@ -398,15 +399,14 @@ The 1 ps target is open at every corner. Typical and fast_cold sit 3.4 and 3.8 p
 and four LSBs), slow_hot 1.1 ps early and slow_cold 2.7 ps early. The remaining error follows
 neither the switch Ron nor the corner's speed alone, so no single size we tried removes it.
 
-Regeneration is also still open near the balance at the slow corners. At skew 0, which is 4 ps
+Regeneration was also open near the balance at the slow corners. At skew 0, which is 4 ps
 from the balance at slow_hot and 7 ps at slow_cold, the winning output falls only to about
 0.37 V and the loser to 0.42 V before the clock ends, and early is set by the SR latch from that
 small split. A tail of 16 µm or a common mode raised to about 0.84 vdd took the winner to about
 0.22 V and 0.27 V, not to the rail, and the common mode moved every balance by about +3 ps.
 
-The larger precharge devices and clock chain raise the detector's supply power at typical from
-0.79 mW to 1.09 mW (phase_detector bench, schematic). The power drawn from out_a and out_b is
-0.50 mW.
+The larger precharge devices and clock chain raised the detector's supply power at typical from
+0.79 mW to 1.09 mW (phase_detector bench, schematic), with 0.50 mW drawn from out_a and out_b.
 
 Drawn latch decides one way
    In the extracted core the detector_stage bench at typical reads early high at every skew from
@@ -417,9 +417,71 @@ Drawn latch decides one way
    the drawn latch, not the filters. The extracted netlist's wiring is lopsided there: 5.1 fF
    from the clock to ob against 1.9 fF to oa, 6.4 fF from ob to pb against 2.0 fF from oa to pa,
    4.2 fF from gb to oa against 0.05 fF from ga to ob, and 3.7 fF from ga to late against
-   0.06 fF from gb. The latch and its tracks have to be drawn as mirror images, like the input
-   pair. This is open. The drawn first-cut latch, with 1.5 µm precharge devices, ended at codes
-   31 and 0 at typical instead (system bench, extracted, -8 and +8 ps).
+   0.06 fF from gb. The latch and its tracks had to be drawn as mirror images, like the input
+   pair, which the next note describes. The drawn first-cut latch, with 1.5 µm precharge
+   devices, ended at codes 31 and 0 at typical instead (system bench, extracted, -8 and +8 ps).
+
+Detector kept its power-up state
+   The drawn detector's SR latch kept whatever state it took at power-up. In the stage at
+   θ = 90, code 16, typical, early stayed where it started at every skew from -30 to +30 ps
+   (extracted core, the latch started each way). At ±30 ps the StrongARM did resolve, but so late
+   in the half period that the NAND latch's other output never passed about 0.54 V. Every bench
+   held vdd from the operating point, where the latch settles with early high, so every search
+   ended at code 31. Started with early low, the power bench ended at code 0 and read 10.98 dBm
+   and 27.6% at slow_hot and 60.60 mW at typical, failing pout_peak, eff_peak and pdc_peak. The
+   power bench now runs with the latch started both ways (early_start), and the rows ending in
+   _early_low hold the peak figures to the second start.
+
+   The cause was the latch's speed against its load. The extracted wiring put about 25 fF on each
+   of oa, ob, pa and pb, and the schematic failed the same way with 20 fF on those four nodes. At
+   the slow corners even the bare schematic did not regenerate. The input pair first discharged
+   the precharged pa and pb, then both outputs fell together to about 0.4 V, where both sides of
+   the cross-coupled pair are below threshold, and the clock ended before they split.
+
+   Three attempts, each judged with the detector's nodes saved in the stage at code 16, skews of
+   -30 to +30 ps and the latch started both ways:
+
+   1. A restoring stage (inverters with cross-coupled pull-downs) and a NOR SR latch behind the
+      first latch, on the schematic with 20 fF of wire load. It followed the phase at typical and
+      fast_cold, but at the slow corners the outputs still ended near 0.43 and 0.53 V, and the
+      latch kept its start state.
+   2. The latch resized for the slow corners. pa and pb are no longer precharged (they rest a
+      threshold below vdd through the latch NMOS), the common mode went from 0.75 to 0.94 vdd, and
+      the tail and latch NMOS to 16 µm at 0.13 µm. The schematic then regenerated at every corner
+      from either start. Drawn in the old floorplan, the clock ran beside oa for 26 µm (5.5 fF
+      against 1.4 fF to ob), and the extracted detector read B early at every skew.
+   3. The detector drawn as a mirror image. At first it kept its first decision at typical, because
+      ra ran beside ga and each decision's edge kicked A's input the same way as the decision. At
+      slow_hot the last winner's output was not back near vdd when the next evaluation began (the
+      clock's low phase is about 120 ps there), so it won again. Shielding the latch's analog
+      tracks, a 12 µm output equalizer, a clock inverter twice as wide, and the latch moved next to
+      the centre line, which cut oa and ob from 37 to 29 fF, removed both.
+
+   The drawn detector now has the latch, its precharge and the restoring stage next to the centre
+   line, the SR latch halves outside them and then the input pair halves (A B | B A). B's devices
+   are placed mirrored, each opposite its A twin, and the tail and output equalizer sit on the
+   centre line. The channel's tracks follow one fixed order (DETECTOR_TRACKS in layout/core.py).
+   Twins that keep to their own side share a track, and the nets that cross the centre lie in
+   mirrored order about the latch outputs, between run, vss and vdd as shields, with a free track
+   between each. Extracted, oa and ob carry 29.0 and 29.4 fF and pa and pb 24.7 and 26.5 fF.
+
+   In the CI run each corner's search ends at the same code from both starts (code 31 at every
+   corner in the power bench), and the peak rows pass from both: 13.05 dBm, 34.6% and 58.30 mW at
+   typical, 11.14 dBm and 30.5% at slow_hot. The detector_stage bench on the extracted core
+   balances at +9.9 ps at typical and +12.6 ps at fast_cold from either start and finds no flip
+   within ±16 ps at the slow corners. That is 8 to 13 ps later than the null code at the fast
+   corners and beyond the window at the slow ones, so the balance is still open under the null
+   rows. The larger latch and clock chain draw 1.85 mW from vdd while calibrating (phase_detector
+   bench, typical, schematic), and the detector's offset over eight samples is 1.97 ps (1σ).
+
+DC power at peak with the branches aligned
+   With the detector running, every code from 0 to 17 drew more than 60 mW at typical (60.08 mW at
+   code 16 and 60.02 to 60.04 mW at code 17, the null code with no skew, whole stage with the trim
+   held and no logic), and only the late codes came under (59.26 mW at code 31). A search that
+   aligned the branches would still have missed pdc_peak. The detector now stops once done is
+   high. Its stop input holds the clock chain's NAND output high, so the latch stays in precharge
+   and draws no supply current at peak (0.02 mW for the common-mode divider, power_blocks bench).
+   pdc_peak reads 58.30 mW at typical from both starts (CI run).
 
 Real-number model
 -----------------
@@ -522,7 +584,7 @@ Recalibration never tested at θ = 30
    still at θ = 90, so the settle wait of the logic was never exercised, and with both searches at
    code 31 the row could not fail. The pulse now comes from the time the source has run at
    θ = 30, after a settled ten-cycle window that the bench measures (p30_dbm, 4.74 dBm at typical,
-   the same as the power bench). The skew is 0 ps, whose null code lies mid-range (16.8 at
+   the same as the power bench). The skew is 0 ps, whose null code lies mid-range (17.7 at
    typical, extracted), so a search that ends early or late shows as a change of code. With
    today's detector both searches still end at code 31.
 
@@ -555,8 +617,9 @@ Solver settings of the whole-stage runs
    oa stays above 0.57 V from the second control cycle on while ob falls to 0.01 to 0.2 V, and the
    SR latch keeps the state it took in the first nanoseconds through every decision (early high throughout with the default
    solver, low throughout with KLU). The detector's decision there is set by rounding, not by the
-   phase, which is finding 41 at typical. The setting stays, and the sample is listed under
-   null_mismatch.
+   phase, which is finding 41 at typical. The setting stays. With the redrawn detector (Phase
+   detector, Detector kept its power-up state) sample 6 ends at code 31 with -8 ps and code 15
+   with +8 ps.
 
 Logic left unknown without a reset edge
    With the first clock edge moved after the release, done never rose. The flops in Icarus reset
@@ -595,8 +658,9 @@ point-symmetric pairs of places, so its centroid is the array's centre, and each
 its share of the end columns (see the notes below).
 
 The phase detector is a row of the same kind between the branches, on the same vss rail, with
-A's side on the left. Its input pair is split into halves in an A B B A array with the tail in
-the middle and a dummy at each end. Its filters, coupling caps and common-mode ladder sit over its
+A's side on the left and B's devices placed as mirror images of A's (Phase detector, Detector kept
+its power-up state). Its input pair is split into halves in an A B | B A array around the latch,
+with a dummy at each end. Its filters, coupling caps and common-mode ladder sit over its
 vdd rail, A's filter on the left and B's on the right. The caps whose bottom plate is vss share
 one metal5 plate, which two metal5 straps feed from the vss rail. The detector's row is taller than
 a branch needs, so the branches are drawn with their vdd rail at the detector's height and the
@@ -640,16 +704,16 @@ vss pin to NMOS sources  1122 Via1 to Via4, 333 TopVia1,  0.081 Ω    TopVia2 17
                          64 TopVia2                                  across the bar 14 mΩ
 vdd pin to PMOS sources  2346 Via1 to Via4, 702 TopVia1,  0.050 Ω    strap 11 mΩ, TopVia2
                          132 TopVia2                                 8 mΩ
-NMOS drains to out pin   768 Via2 to Via4, 259 TopVia1    0.072 Ω    Via2 to Via4 35 mΩ,
-                                                                     bus 11 mΩ
-PMOS drains to out pin   1608 Via2 to Via4, 539 TopVia1   0.080 Ω    bus 51 mΩ
+NMOS drains to out pin   2048 Via2 to Via4, 666 TopVia1   0.052 Ω    metal2 across the block
+                                                                     22 mΩ, Via2 to Via4 13 mΩ
+PMOS drains to out pin   4288 Via2 to Via4, 1386 TopVia1  0.043 Ω    bus 21 mΩ, metal2 10 mΩ
 ======================== ================================ ========== =======================
 
 Before, the pins sat at the core's centre line and each switch current ran about 60 squares of
 2.4 µm rail to them, about 0.9 Ω. Note that 0.1 Ω is met at the kit's typical values only. Its
 technology LEF gives higher values for a high-resistance corner (20 Ω a cut on Via1 to Via4
 against 9), and no file of the kit gives a temperature coefficient. A one-off run of the same
-computation with the LEF's values, outside the build, gives 0.150, 0.086, 0.126 and 0.113 Ω for
+computation with the LEF's values, outside the build, gives 0.150, 0.086, 0.076 and 0.058 Ω for
 the four paths above.
 
 The output and supply wiring uses the kit's DC current limits (from its technology LEF): 1 mA/µm

@@ -225,7 +225,7 @@ physics, by hand calculation.
      - serious
      - The search's end judged (within half an LSB plus 1 ps of the null code), the balance set at
        the null code plus half an LSB, hysteresis at most a quarter LSB and offset at most 0.6 ps.
-     - ``null_mismatch``; detector_stage bench. The detector's offset over 8 samples is 3.65 ps
+     - ``null_mismatch``; detector_stage bench. The detector's offset over 8 samples is 1.97 ps
        (1σ, phase_detector bench, schematic) and stays open as ``detector_offset``.
    * - 25
      - 30 minutes on 8 cores at the first cut's 70% use holds about 170 CPU-minutes; three more
@@ -346,8 +346,9 @@ Review of the landed design
 The whole specification was built when this review was held. The design was read as netlists,
 layout and extracted netlist, a clean clone was run through CI, a second reader hunted faults that
 the project's own documents did not state, and review runs measured the power of each block on the
-schematic. Findings 36, 40 to 42, 48, 49 and 51 concern the phase detector, which is redesigned
-next; until then they stay open and are listed in signoff/pending under the rows they break.
+schematic. Findings 36, 40 to 42, 48, 49 and 51 concern the phase detector. Its latch and its
+drawing changed with finding 52, and what stays open is listed in signoff/pending under the rows
+it breaks.
 
 .. list-table::
    :header-rows: 1
@@ -363,8 +364,9 @@ next; until then they stay open and are listed in signoff/pending under the rows
        6.4 fF from ob to pb against 2.0 fF from oa to pa, 4.2 fF from gb to oa against 0.05 fF
        from ga to ob. The search ends at code 31 at nearly every corner, skew and sample.
      - fatal
-     - Latch, tracks and filters drawn as mirror images, with a script that compares each
-       detector net's extracted capacitances with its mirror's. Left to the detector's redesign.
+     - Latch and tracks drawn as mirror images, with the latch beside the centre line (design
+       notes, Detector kept its power-up state). The script that compares each net's extracted
+       capacitances with its mirror's is not built.
      - ``null``, ``null_mismatch``, ``function`` (open, signoff/pending).
    * - 37
      - The vdd and vss pins sat at the core's centre line, so each switch current ran about 60
@@ -401,14 +403,14 @@ next; until then they stay open and are listed in signoff/pending under the rows
      - Near the balance at the slow corners neither latch output regenerates (0.37 and 0.42 V),
        so early and late are both forced high, a clean "B early" after the buffer.
      - serious
-     - Restoring stage between the latch and the SR latch, regeneration judged in the detector
-       benches. Left to the detector's redesign.
-     - ``null`` rows (open).
+     - A latch resized for the slow corners, and a restoring stage with cross-coupled pull-downs
+       before a NOR SR latch. The detector benches do not yet judge oa and ob.
+     - The ``_early_low`` rows; ``null`` rows (open).
    * - 42
      - Detector offset 3.65 ps (1σ, 8 samples, schematic) against 0.6 ps.
      - serious
-     - A preamplifier with a large input pair, or a far larger pair. Left to the detector's
-       redesign.
+     - A preamplifier with a large input pair, or a far larger pair. Not built. The resized latch
+       of finding 52 gives 1.97 ps.
      - ``detector_offset`` and ``null_mismatch`` (open).
    * - 43
      - The design notes said the stage stays near 15% at theta = 30 even without the drive's power,
@@ -470,3 +472,9 @@ next; until then they stay open and are listed in signoff/pending under the rows
      - minor
      - Target 30 dB within the budget.
      - ``null`` rows (open).
+   * - 52
+     - The detector's SR latch kept its power-up state. Started with early low, the search ended at
+       code 0, failing pout_peak, eff_peak and pdc_peak.
+     - serious
+     - Latch resized and redrawn mirrored, restoring stage, stopped after done.
+     - The ``_early_low`` rows.

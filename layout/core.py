@@ -297,19 +297,22 @@ class Row:
         self.reaches = []
         self.ties = []
         self.bars = {}
+        self.order = None
 
-    def place(self, x, n=None, p=None, n_nets=(None, None), p_nets=(None, None), n_shift=0):
-        self.columns.append((x, n, p, n_nets, p_nets, n_shift))
+    def place(self, x, n=None, p=None, n_nets=(None, None), p_nets=(None, None), n_shift=0, mirror=False):
+        """A column at x; mirrored, its devices are flipped left to right about x."""
+        self.columns.append((x, n, p, n_nets, p_nets, n_shift, mirror))
+        sign = -1 if mirror else 1
         for transistor, nets, side, shift in ((n, n_nets, "n", n_shift), (p, p_nets, "p", 0)):
             if not transistor:
                 continue
             gate, drain, source = (tuple(nets) + (None,))[:3]
             if gate:
-                self.terminals.append((gate, x + shift + transistor.gate_x, side, transistor.gate_y))
+                self.terminals.append((gate, x + shift + sign * transistor.gate_x, side, transistor.gate_y))
             if drain:
-                self.terminals.append((drain, x + shift + transistor.drain_x, side, transistor.top))
+                self.terminals.append((drain, x + shift + sign * transistor.drain_x, side, transistor.top))
             if source:
-                self.terminals.append((source, x + shift + transistor.source_x, side, -450))
+                self.terminals.append((source, x + shift + sign * transistor.source_x, side, -450))
 
     def reach(self, net, x):
         self.reaches.append((net, x))
@@ -344,6 +347,20 @@ class Row:
             waiting -= ready
         return True
 
+    def ordered(self, spans, below):
+        """Tracks from self.order, a list of levels from the bottom, each a list of nets that share it."""
+        tracks = {net: index for index, level in enumerate(self.order) for net in level}
+        missing = set(spans) - set(tracks)
+        assert not missing, f"no track given for {sorted(missing)}"
+        for net, under in below.items():
+            for other in under:
+                assert tracks[other] < tracks[net], f"{other} must lie below {net}"
+        for level in self.order:
+            for index, net in enumerate(level):
+                for other in level[index + 1:]:
+                    assert spans[net][1] + 1200 < spans[other][0] or spans[other][1] + 1200 < spans[net][0], (net, other)
+        return tracks
+
     def natural_rail(self):
         """Where the top rail would sit with no spare tracks."""
         self.plan()
@@ -351,7 +368,7 @@ class Row:
 
     def plan(self, vdd_rail=None):
         n_base = self.n_base
-        n_top = max([n_base + n.top for _, n, _, _, _, _ in self.columns if n]
+        n_top = max([n_base + n.top for _, n, _, _, _, _, _ in self.columns if n]
                     + [n_base + height for _, _, side, height in self.terminals if side == "n"])
         self.channel = n_top + 250
 
@@ -364,6 +381,9 @@ class Row:
         self.tracks = {}
         below = self.below(spans)
         waiting = dict(spans)
+        if self.order:
+            self.tracks = self.ordered(spans, below)
+            waiting = {}
         while waiting:
             ready = [net for net in waiting if not below[net] & set(waiting)]
             assert ready, f"tracks cannot be ordered: {sorted(waiting)}"
@@ -375,7 +395,7 @@ class Row:
             self.tracks[net] = index
             del waiting[net]
         count = max(self.tracks.values()) + 1 + self.free_tracks
-        p_depth = max([p.top for _, _, p, _, _, _ in self.columns if p]
+        p_depth = max([p.top for _, _, p, _, _, _, _ in self.columns if p]
                       + [height for _, _, side, height in self.terminals if side == "p"])
         self.p_base = self.channel + TRACK_PITCH * count + 100 + p_depth
         if vdd_rail is not None:
@@ -394,24 +414,33 @@ class Row:
         cell, n_base, p_depth, spans = self.cell, self.n_base, self.p_depth, self.spans
 
         # transistors
-        for x, n, p, _, _, shift in self.columns:
+        for x, n, p, _, _, shift, mirror in self.columns:
             if n:
-                cell.insert(db.CellInstArray(n.cell.cell_index(), db.Trans(x + shift, n_base)))
+                cell.insert(db.CellInstArray(n.cell.cell_index(), db.Trans(db.Trans.M90 if mirror else db.Trans.R0, x + shift, n_base)))
             if p:
-                cell.insert(db.CellInstArray(p.cell.cell_index(), db.Trans(db.Trans.M0, x, self.p_base)))
+                cell.insert(db.CellInstArray(p.cell.cell_index(), db.Trans(db.Trans.R180 if mirror else db.Trans.M0, x, self.p_base)))
 
         # tracks and stubs
         stubs = []
         for net, (low, high) in spans.items():
             y = self.track_y[net]
             rectangle(cell, "metal3", low - STUB // 2, y - 150, max(high + STUB // 2, low + 350), y + 150)
+        vias = []
         for net, x, side, height in self.terminals:
             y = self.track_y[net]
             start = n_base + height if side == "n" else self.p_base - height
             low, high = min(start, y) - 150, max(start, y) + 150
-            stubs.append((net, x, low, high))
             rectangle(cell, "metal4", x - STUB // 2, low, x + STUB // 2, high)
-            cuts(cell, "via3", x - 150, y - 150, x + 150, y + 150, 50, 50)
+
+            # A stub of the same net too close for a space of its own is joined to the other, and
+            # its via is the other's.
+            for other, x2, low2, high2 in stubs:
+                if other == net and 0 < abs(x - x2) < STUB + 210 and low < high2 and low2 < high:
+                    rectangle(cell, "metal4", min(x, x2) - STUB // 2, max(low, low2), max(x, x2) + STUB // 2, min(high, high2))
+            stubs.append((net, x, low, high))
+            if not any(other == net and abs(x - x2) < 480 for other, x2 in vias):
+                cuts(cell, "via3", x - 150, y - 150, x + 150, y + 150, 50, 50)
+                vias.append((net, x))
         for x, side in self.ties:
             y = RAIL // 2 if side == "n" else self.vdd_rail + RAIL // 2
             stack(cell, (x - 150, y - 400, x + 150, y + 400), "metal3", "metal4")
@@ -874,12 +903,23 @@ def finish_branch(cell, row, vdd_rail, switch_x, switch_n, switch_p, centre_rise
 
 # Phase detector
 #
-# One row between the branches, on the same rails. Branch A's side is on the left. The input
-# pair is split into halves in an A B B A array with a dummy at each end, and the latch,
-# precharge and squaring devices of each side are mirrored about the centre.
+# One row between the branches, on the same rails, drawn as a mirror image about its centre line
+# with A's side on the left. The input pair is split into halves in an A B | B A array around the
+# latch, with a dummy at each end.
 
 DETECTOR_GAP = 1000
 RISER_LANE = 1500
+
+# Tracks from the bottom. Twins share a track where each keeps to its own side, and nets that cross
+# the centre lie in mirrored order about the latch outputs, so each sees its twin's neighbours. The
+# latch's analog nets lie between run and vdd, which shield them from the restoring stage: with ra
+# beside ga, each decision's edge kicked A's input the same way as the decision and the detector
+# kept its first one.
+DETECTOR_TRACKS = [
+    ["a", "b"], ["nand1", "dnand1"], ["clock1", "dummy1"], ["stop", "bottom"], ["early"], ["late"], ["s1", "s2"],
+    ["ra"], ["rb"], ["tail"], ["run"], [], ["ga"], [], ["pa"], [], ["oa"], [], ["vss"], [], ["ob"], [], ["pb"], [],
+    ["gb"], [], ["vdd"], ["clock"],
+]
 
 
 def split(spec, parts):
@@ -896,103 +936,116 @@ def detector_cell():
     def transistor(name, spec=None, label=None, **options):
         return Transistor(f"detector_{label or name[1:]}", spec or device(part, name), rail_gap=DETECTOR_GAP, **options)
 
-    pair_halves = {name: split(device(part, name), 2) for name in ("xina", "xinb")}
-    finger = nanometres(pair_halves["xina"]["w"]) // int(pair_halves["xina"]["ng"])
-    dummy = dict(pair_halves["xina"], w=f"{finger / 1000}u", ng="1")
+    halves = {name: split(device(part, name), 2) for name in ("xina", "xinb", "xeqp")}
+    finger = nanometres(halves["xina"]["w"]) // int(halves["xina"]["ng"])
+    dummy = dict(halves["xina"], w=f"{finger / 1000}u", ng="1")
 
-    # columns of mirrored NMOS and PMOS: (name, gate, drain, source or None for the rail)
-    left_columns = [
-        (("xs2nb", "early", "s2"), ("xs2pb", "early", "late")),
-        (("xs2na", "oa", "late", "s2"), ("xs2pa", "oa", "late")),
-        (("xsq2n", "clock1", "clock"), ("xsq2p", "clock1", "clock")),
-        (("xsq1n", "a", "clock1"), ("xsq1p", "a", "clock1")),
+    # Columns of NMOS and PMOS from the centre line outwards, each device a name or a (label, spec)
+    # pair, then its gate, drain and source (none for the rail). The latch, its precharge and the
+    # restoring stage come first, so that oa, ob, ra and rb stay short, then the SR latch half,
+    # the input pair halves (A B | B A), the clock chain (A) or its dummy (B), and the run inverter
+    # (A) or the bias NMOS (B). B's side mirrors A's device for device, except the outermost column.
+    a_columns = [
         (("xlna", "ob", "oa", "pa"), ("xlpa", "ob", "oa")),
+        (("xrna", "oa", "ra"), ("xproa", "clock", "oa")),
+        (("xrxa", "rb", "ra"), ("xrpa", "oa", "ra")),
+        (("xs1na", "ra", "early"), ("xs1pa", "ra", "s1")),
+        (("xs1nb", "late", "early"), ("xs1pb", "late", "early", "s1")),
+        ((("inb_1", halves["xinb"]), "gb", "pb", "tail"), None),
+        ((("ina_1", halves["xina"]), "ga", "pa", "tail"), (("eqp_1", halves["xeqp"]), "clock", "pa", "pb")),
+        ((("dummy_a", dummy), "vss", "vss"), None),
+        (("xsq2n", "clock1", "clock"), ("xsq2p", "clock1", "clock")),
+        (("xsq1n", "a", "clock1", "nand1"), ("xsq1p", "a", "clock1")),
+        (("xsq1s", "run", "nand1"), ("xsq1r", "run", "clock1")),
+        (("xrunn", "stop", "run"), ("xrunp", "stop", "run")),
     ]
-    right_columns = [
+    b_columns = [
         (("xlnb", "oa", "ob", "pb"), ("xlpb", "oa", "ob")),
-        (("xdsq1n", "b", "dummy1"), ("xdsq1p", "b", "dummy1")),
+        (("xrnb", "ob", "rb"), ("xprob", "clock", "ob")),
+        (("xrxb", "ra", "rb"), ("xrpb", "ob", "rb")),
+        (("xs2na", "rb", "late"), ("xs2pa", "rb", "s2")),
+        (("xs2nb", "early", "late"), ("xs2pb", "early", "late", "s2")),
+        ((("inb_2", halves["xinb"]), "gb", "pb", "tail"), None),
+        ((("ina_2", halves["xina"]), "ga", "pa", "tail"), (("eqp_2", halves["xeqp"]), "clock", "pa", "pb")),
+        ((("dummy_b", dummy), "vss", "vss"), None),
         (("xdsq2n", "dummy1", "vss"), ("xdsq2p", "dummy1", "vdd")),
+        (("xdsq1n", "b", "dummy1", "dnand1"), ("xdsq1p", "b", "dummy1")),
+        (("xdsq1s", "run", "dnand1"), ("xdsq1r", "run", "dummy1")),
         (("xmbias", "vdd", "bottom"), None),
-        (("xs1na", "ob", "early", "s1"), ("xs1pa", "ob", "early")),
-        (("xs1nb", "late", "s1"), ("xs1pb", "late", "early")),
     ]
-    centre_n = [
-        (transistor(None, dummy, "dummy_a"), ("vss", "vss")),
-        (transistor(None, pair_halves["xina"], "ina_1", source_bar=True), ("ga", "pa", "tail")),
-        (transistor(None, pair_halves["xinb"], "inb_1", source_bar=True), ("gb", "pb", "tail")),
-        (transistor("xtail"), ("clock", "tail")),
-        (transistor(None, pair_halves["xinb"], "inb_2", source_bar=True), ("gb", "pb", "tail")),
-        (transistor(None, pair_halves["xina"], "ina_2", source_bar=True), ("ga", "pa", "tail")),
-        (transistor(None, dummy, "dummy_b"), ("vss", "vss")),
-    ]
-    centre_p = [
-        (transistor("xproa"), ("clock", "oa")),
-        (transistor("xprpa"), ("clock", "pa")),
-        (transistor("xeqp", source_bar=True), ("clock", "pa", "pb")),
-        (transistor("xeqo", source_bar=True), ("clock", "oa", "ob")),
-        (transistor("xprpb"), ("clock", "pb")),
-        (transistor("xprob"), ("clock", "ob")),
-    ]
+
     def made(entry):
         if not entry:
             return None, ()
         name, *nets = entry
+        if isinstance(name, tuple):
+            label, spec = name
+            return transistor(None, spec, label, source_bar=len(nets) == 3), tuple(nets)
         return transistor(name, source_bar=len(nets) == 3), tuple(nets)
 
-    left_made = [(made(n), made(p)) for n, p in left_columns]
-    right_made = [(made(n), made(p)) for n, p in right_columns]
+    # The tail and the output equalizer sit on the centre line, each the mirror image of itself.
+    tail, equalizer = transistor("xtail"), transistor("xeqo", source_bar=True)
+    half_centre = (max(tail.width, equalizer.width) + GATE_PAD) // 2 // 5 * 5 + COLUMN_GAP // 2
+
+    a_made = [(made(n), made(p)) for n, p in a_columns]
+    b_made = [(made(n), made(p)) for n, p in b_columns]
 
     def column_width(item):
         (n, _), (p, _) = item
-        return GATE_PAD + max(n.width if n else 0, p.width if p else 0) + COLUMN_GAP
+        return max(n.width if n else 0, p.width if p else 0)
 
-    def group_width(devices):
-        return sum(GATE_PAD + item.width + COLUMN_GAP for item, _ in devices)
+    # Each side is placed from its inner edge outwards. A's devices have their gate pads on the
+    # outer side; B's are mirrored, so each B device lies exactly opposite its A twin.
+    def place_side(columns, inner, mirror):
+        sign = 1 if mirror else -1
+        edges = []
+        for item in columns:
+            (n, n_nets), (p, p_nets) = item
+            origin = inner + sign * column_width(item)
+            row.place(origin, n=n, p=p, n_nets=n_nets, p_nets=p_nets, mirror=mirror)
+            if n and "bottom" in n_nets:
+                row.terminal("bottom", origin - n.drain_x, "p", above)
+            outer = origin + sign * GATE_PAD
+            edges.append(outer)
+            inner = outer + sign * COLUMN_GAP
+        return edges
 
-    centre = max(group_width(centre_n), group_width(centre_p)) + 2 * RISER_LANE
-    total = sum(map(column_width, left_made)) + centre + sum(map(column_width, right_made)) + 2 * RISER_LANE
-    left = -(total // 2) // 5 * 5
-    row = Row(cell, left - 1500, left + total + 1500, n_gap=DETECTOR_GAP, p_gap=DETECTOR_GAP)
-    above = -(DETECTOR_GAP + RAIL + 400)
-    row.terminal("a", left + RISER_LANE // 2, "p", above)
-    x = left + RISER_LANE
-    for item in left_made:
-        (n, n_nets), (p, p_nets) = item
-        row.place(x + GATE_PAD, n=n, p=p, n_nets=n_nets, p_nets=p_nets)
-        x += column_width(item)
-    row.terminal("ga", x + RISER_LANE // 2, "p", above)
-    centre_left = x + RISER_LANE
-    x += centre
-    row.terminal("gb", x - RISER_LANE // 2, "p", above)
-    for item in right_made:
-        (n, n_nets), (p, p_nets) = item
-        row.place(x + GATE_PAD, n=n, p=p, n_nets=n_nets, p_nets=p_nets)
-        if n and n_nets[1] == "bottom":
-            row.terminal("bottom", x + GATE_PAD + n.drain_x, "p", above)
-        x += column_width(item)
-    row.terminal("b", x + RISER_LANE // 2, "p", above)
-    row.tie("vss", left - 800, "n")
-    row.tie("vdd", x + RISER_LANE + 800, "p")
+    widths = [sum(GATE_PAD + column_width(item) + COLUMN_GAP for item in side) for side in (a_made, b_made)]
+    edge = half_centre + max(widths) + 2 * RISER_LANE
+    edge = edge // 5 * 5
 
-    # centre: the pair array, with the precharge row above it shifted until the tracks can be ordered
-    inner = centre - 2 * RISER_LANE
-    x = centre_left + (inner - group_width(centre_n)) // 2 // 5 * 5
-    for transistor_, nets in centre_n:
-        row.place(x + GATE_PAD, n=transistor_, n_nets=nets)
-        x += GATE_PAD + transistor_.width + COLUMN_GAP
-    fixed = list(row.terminals), list(row.columns)
-    start = centre_left + (inner - group_width(centre_p)) // 2 // 5 * 5
-    for attempt in range(40):
-        row.terminals, row.columns = list(fixed[0]), list(fixed[1])
-        x = start + 5 * ((attempt + 1) // 2 * 100 // 5) * (1 if attempt % 2 else -1)
-        for transistor_, nets in centre_p:
-            row.place(x + GATE_PAD, p=transistor_, p_nets=nets)
-            x += GATE_PAD + transistor_.width + COLUMN_GAP
-        if row.orderable():
+    # The rails' cut arrays are centred on them, so a width that leaves them near the ends would put
+    # them within a cut space of the branches' arrays where the rails meet.
+    size, space, _, _ = CUTS["via1"]
+    while True:
+        width = 2 * (edge + 1500) - 2 * 50 - 10
+        count = (width + space) // (size + space)
+        if (width - count * size - (count - 1) * space) // 2 + 50 >= 170:
             break
-    else:
-        raise ValueError("no offset of the precharge devices lets the tracks be ordered")
-    return cell, row
+        edge += 5
+    row = Row(cell, -edge - 1500, edge + 1500, n_gap=DETECTOR_GAP, p_gap=DETECTOR_GAP)
+    above = -(DETECTOR_GAP + RAIL + 400)
+
+    origin = (tail.width - GATE_PAD) // 2 // 5 * 5
+    row.place(-origin, n=tail, n_nets=("clock", "tail"))
+    origin = (equalizer.width - GATE_PAD) // 2 // 5 * 5
+    row.place(-origin, p=equalizer, p_nets=("clock", "oa", "ob"))
+
+    # The pair's gates rise to the filters between the dummies and the clock chain (A) or its dummy (B).
+    a_edges = place_side(a_made, -half_centre, mirror=False)
+    b_edges = place_side(b_made, half_centre, mirror=True)
+    pair = [n[0][0] if isinstance(n[0], tuple) else n[0] for n, _ in a_columns].index("dummy_a")
+    row.terminal("ga", a_edges[pair] - COLUMN_GAP // 2, "p", above)
+    row.terminal("gb", b_edges[pair] + COLUMN_GAP // 2, "p", above)
+    row.terminal("a", a_edges[-1] - RISER_LANE // 2, "p", above)
+    row.terminal("b", b_edges[-1] + RISER_LANE // 2, "p", above)
+    row.tie("vss", a_edges[-1] - RISER_LANE - 800, "n")
+    row.tie("vdd", b_edges[-1] + RISER_LANE + 800, "p")
+
+    # vdd's track runs the whole row, as the shield above the latch's nets
+    row.reach("vdd", a_edges[-1])
+    row.order = DETECTOR_TRACKS
+    row.plan()
     return cell, row
 
 
@@ -1045,7 +1098,7 @@ def passive_cell(risers, straps):
     gap = 1500
     ladder = ["xrtop", "xrbot1", "xrbot2", "xrbot3"]
     stagger = 900
-    ladder_width = widths["xrtop"] + stagger * (len(ladder) - 1)
+    ladder_width = max(widths[name] for name in ladder) + stagger * (len(ladder) - 1)
     y = base + 200
 
     def arrangement(shift):
@@ -1252,9 +1305,11 @@ def core():
         pins[side, "out"] = (place(branch["out_x"]), 5 * ((bus[1] + bus[3]) // 10))
         label(top, "topmetal1", f"out_{side}", *pins[side, "out"])
 
-    # the detector's decision
+    # the detector's decision and its stop input
     low, high = detector_row.spans["early"]
     label(top, "metal3", "early", high, detector_row.track_y["early"])
+    low, high = detector_row.spans["stop"]
+    label(top, "metal3", "stop", low, detector_row.track_y["stop"])
     return top, branch, half, pins
 
 

@@ -15,7 +15,8 @@ cw_in_b in_b 0 20f
 cw_limited_a limited_a 0 10f
 cw_limited_b limited_b 0 10f
 vdd vdd 0 {vdd}
-xcore limited_a limited_b out_a out_b t0 t1 t2 t3 t4 early vdd 0 core
+* detector stopped, as once calibration is done
+xcore limited_a limited_b out_a out_b t0 t1 t2 t3 t4 vdd early vdd 0 core
 
 * The limiters' inputs start at their mean, as long after the carriers start
 .ic v(in_a)={vdd/2} v(in_b)={vdd/2}

@@ -4,9 +4,9 @@ model block run: the core's output nodes with the stages held high and low, for 
 vdd vdd 0 {vdd}
 vhigh high 0 {vdd}
 
-* code 16, the stages' inputs held at either rail
-xcore_high high high out_ha out_hb 0 0 0 0 vdd early_h vdd 0 core
-xcore_low 0 0 out_la out_lb 0 0 0 0 vdd early_l vdd 0 core
+* code 16, the stages' inputs held at either rail, the detectors stopped
+xcore_high high high out_ha out_hb 0 0 0 0 vdd vdd early_h vdd 0 core
+xcore_low 0 0 out_la out_lb 0 0 0 0 vdd vdd early_l vdd 0 core
 
 * a small signal into each node
 iac_ha 0 out_ha dc 0 ac 1

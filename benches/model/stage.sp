@@ -17,7 +17,8 @@ vt2 t2 0 0
 vt3 t3 0 0
 vt4 t4 0 {vdd}
 
-xstage in_a in_b out_a out_b t0 t1 t2 t3 t4 early vdd 0 eldrix
+* detector stopped, as once calibration is done
+xstage in_a in_b out_a out_b t0 t1 t2 t3 t4 vdd early vdd 0 eldrix
 xcombiner out_a out_b rf 0 combiner
 rload rf 0 50
 

@@ -20,7 +20,7 @@ in_b ─/\/\─► limiter ─► trim_delay ◄─ trim ─► output_stage ─
                              ▲                                        │             C
                              │                         phase_detector ◄ out_a, out_b
                   trim[4:0]  └──── eldrix_cal ◄─────────── early ◄──┘   ◄── clk, rst_n
-                                        └──► done
+                                        └──► done ──► stop of phase_detector
 ```
 
 ## Ports
@@ -35,6 +35,7 @@ benches/stage.inc shows.
 | in_a, in_b | eldrix | input | rail-to-rail carriers from a 50 Ω source with 30 ps edges; A leads B by 180 - 2θ degrees |
 | out_a, out_b | eldrix | output | the branch outputs, into the combiner's two inputs |
 | t0 to t4 | eldrix | input | branch B's trim code, from eldrix_cal's trim[4:0] through buffers |
+| stop | eldrix | input | stops the detector, from eldrix_cal's done through a buffer; while it is high the detector draws no supply current |
 | early | eldrix | output | the detector's decision, high while B is early, to eldrix_cal |
 | rf | combiner | output | RF power into 50 Ω |
 | clk | eldrix_cal | input | control clock, 153 MHz, asynchronous to the carriers |
@@ -66,34 +67,42 @@ run eldrix_cal in Icarus and in the OpenROAD flow.
 
 | Row | Limit | typical | slow_hot | slow_cold | fast_cold | Status |
 |---|---|---|---|---|---|---|
-| pout_peak, output power at θ = 90 | ≥ 11 dBm | 13.04 | 11.16 | 11.51 | 13.77 | met |
-| eff_peak, efficiency at θ = 90 | ≥ 28% | 34.0 | 30.1 | 32.6 | 33.0 | met |
-| eff_backoff, efficiency at θ = 30 | ≥ 15% | 8.3 | 7.2 | 7.8 | 9.0 | missed |
-| pdc_peak, DC power at θ = 90 | ≤ 60 mW | 59.3 | | | | met |
-| null at θ = 0, -8 ps / +8 ps | ≥ 30 dB | 35.3 / 17.9 | 31.3 / 23.0 | 26.8 / 26.3 | 41.7 / 20.1 | missed |
-| null_mismatch, 8 samples, both skews | ≥ 30 dB | 14.21 to 40.31 | | | | missed |
+| pout_peak, output power at θ = 90 | ≥ 11 dBm | 13.05 | 11.14 | 11.47 | 13.77 | met |
+| eff_peak, efficiency at θ = 90 | ≥ 28% | 34.6 | 30.5 | 33.0 | 33.7 | met |
+| eff_backoff, efficiency at θ = 30 | ≥ 15% | 8.7 | 7.5 | 8.2 | 9.4 | missed |
+| pdc_peak, DC power at θ = 90 | ≤ 60 mW | 58.3 | | | | met |
+| the same three started with early low (own rows), dBm / % / mW | as above | 13.05 / 34.6 / 58.3 | 11.14 / 30.5 | 11.47 / 33.0 | 13.77 / 33.7 | met |
+| null at θ = 0, -8 ps / +8 ps | ≥ 30 dB | 37.6 / 28.2 | 29.9 / 23.6 | 26.0 / 27.2 | 44.7 / 20.8 | missed |
+| null_mismatch, 8 samples, both skews | ≥ 30 dB | 16.78 to 48.84 | | | | missed |
 | cal_cycles, reset release to done | ≤ 12 | 9.24 | 9.24 | 9.24 | 9.24 | met |
-| function_typical, P(θ = 90) / P(θ = 30), -8 / +8 ps | 4.5 to 7.5 dB | 7.26 / 9.48 | | | | missed |
-| function, the same at every corner | 4.5 to 7.5 dB | 7.26 / 9.48 | 7.39 / 9.35 | 7.52 / 9.35 | 6.50 / 8.13 | missed |
+| function_typical, P(θ = 90) / P(θ = 30), -8 / +8 ps | 4.5 to 7.5 dB | 7.20 / 7.69 | | | | missed |
+| function, the same at every corner | 4.5 to 7.5 dB | 7.20 / 7.69 | 7.29 / 9.23 | 7.42 / 9.23 | 6.46 / 8.00 | missed |
 | limiter_stability, loop phase margin | ≥ 45° | 79.1 | 82.3 | 90.0 | 76.9 | met |
 | limiter_startup | ≤ 20 ns | 0.96 | 1.26 | 2.42 | 0.86 | met |
 | recal_code, code change after a reset pulse at θ = 30 | ≤ 1 | 0 (code 31 both times) | | | | met |
-| idle_power, carriers stopped | ≤ 3 mW | 0.68 (samples 0.47 to 1.03) | 0.27 | 0.04 | 1.93 | met |
-| model_agreement, model against transistors at θ = 30 | ≤ 0.5 dB | 0.06 | 0.26 | 0.34 | 0.02 | met |
-| trim_monotonic (own row), smallest trim step, extracted | ≥ 0 LSB | 0.33 | 0.41 | 0.35 | 0.28 | met |
+| idle_power, carriers stopped | ≤ 3 mW | 0.69 (samples 0.48 to 1.01) | 0.28 | 0.04 | 1.93 | met |
+| model_agreement, model against transistors at θ = 30 | ≤ 0.5 dB | 0.06 | 0.27 | 0.36 | 0.02 | met |
+| trim_monotonic (own row), smallest trim step, extracted | ≥ 0 LSB | 0.33 | 0.42 | 0.35 | 0.29 | met |
 | trim_delay_monotonic (own row), smallest trim step, schematic | ≥ 0 LSB | 0.82 | | | | met |
 | logic_bench, failed checks around the model | 0 | 0 | | | | met |
 | logic_reset, unknown output bits in the reset test | 0 | 0 | | | | met |
 | flow_violations | 0 | 0 | | | | met |
 | flow_setup_slack, slow and fast Liberty, 5% derate | ≥ 0 ns | 2.28 | | | | met |
 | flow_hold_slack, slow and fast Liberty, 5% derate | ≥ 0 ns | 0.125 | | | | met |
-| final trim code, -8 / +8 ps | | 31 / 31 | 31 / 31 | 31 / 31 | 31 / 24 | |
+| final trim code, -8 / +8 ps | | 31 / 15 | 31 / 31 | 31 / 31 | 31 / 23 | |
+| final trim code of the power bench, early high / low at the start | | 31 / 31 | 31 / 31 | 31 / 31 | 31 / 31 | |
+
+The power bench starts the detector's SR latch with early high, as the operating point leaves it,
+for the locked rows, and with early low for the rows of our own, because a chip can power up
+either way. The detector's flag follows the phase from either start, so each corner's search
+ends at the same code from both, and the peak rows hold from both.
 
 The recal bench calibrates with no skew, lets the source run at θ = 30 for a settled ten-cycle
-window (4.74 dBm into 50 Ω at typical, the same as the power bench), then pulses reset for one
+window (4.81 dBm into 50 Ω at typical, the same as the power bench), then pulses reset for one
 clock. The source, which sees done three clocks late, returns to θ = 90, and the second search
-ends at the same code. With today's detector both searches end at code 31, so the row does not
-yet show that the settle wait works.
+ends at the same code. With today's detector the search at typical ends at code 31 for every skew
+from -8 to +4 ps (make skews), so both searches end at 31 and the row does not yet show that the
+settle wait works.
 
 The three planted faults of the stage (B's compensation leg without its DC block, a decision of
 the wrong polarity in eldrix_cal, and one trim bank unit switched by the wrong bit) are each caught
@@ -109,28 +118,30 @@ so no release of the stage is cut.
 
 The drawn core alone (`signoff run signoff/core.toml`, same run) passes DRC and LVS and gives
 core_pout_peak, the extracted core with its limiters, combiner and load at θ = 90 and the trim at
-10000, of 13.10, 11.26, 11.65 and 13.79 dBm (limit 11 dBm). Its area is 39977 µm². The vdd and
+10000, of 13.09, 11.24, 11.63 and 13.79 dBm (limit 11 dBm). Its area is 47062 µm². The vdd and
 vss pins are TopMetal2 straps over each branch's switches, and layout/core.py prints each path's
 resistance from its drawn shapes at the kit's typical sheet and via values, counted at the worst
 finger: 0.081 Ω from the vss pin to the NMOS sources, 0.050 Ω from the vdd pin to the PMOS
-sources, and 0.072 and 0.080 Ω from the NMOS and PMOS drains to the out pin, in each branch
+sources, and 0.052 and 0.043 Ω from the NMOS and PMOS drains to the out pin, in each branch
 (limit 0.1 Ω, checked on every build). Magic's extraction, from which every simulation of the
 drawn core runs, is capacitance only, so no run sees these resistances. With the higher values
-of the kit's technology LEF the same paths come to 0.086 to 0.150 Ω, and the kit gives no
+of the kit's technology LEF the same paths come to 0.058 to 0.150 Ω, and the kit gives no
 temperature coefficient (signoff/pending, budget:wiring).
 
-The stretch rows (null 36 dB, efficiency 20% at θ = 30) are missed. The search ends at code 31 at nearly every corner and
-skew, and in two mismatch samples at 0: the drawn detector's latch is lopsided (its wiring couples
-the clock and the inputs onto one output far more than onto the other), so it reads B early
-whatever the skew, and the peak rows pass with the search at the range end. Even with a
-symmetric latch, the extracted trim cell moves B by only 0.8 ps a code, so -8 ps of skew falls
-outside the window at the slow corners. The open items, with their reasons, are in
-`signoff/pending`, and the design failures behind them in doc/design_notes.rst.
+The stretch rows (null 36 dB, efficiency 20% at θ = 30) are missed. The drawn detector is a
+mirror image, and its flag follows the phase whichever state its SR latch powers up in (power and
+detector_stage benches, both starts). It balances late, though. At code 16 the detector_stage
+bench on the extracted core flips at +9.9 ps of skew at typical and +12.6 ps at fast_cold, 8 to
+13 ps past the null code, and not within ±16 ps at the slow corners. So the search ends at code 31 in six of the
+eight corner runs, and only typical and fast_cold with +8 ps end inside the window (codes 15 and
+23). The extracted trim cell also moves B by only 0.8 ps a code, so -8 ps of skew falls outside
+the window at the slow corners. The open items, with their reasons, are in `signoff/pending`, and
+the design failures behind them in doc/design_notes.rst.
 
 The efficiency at θ = 30 is out of reach for this output stage. `make power-blocks` measures the
 DC power of each block on the schematic with the trim at the null code (datasheet, Power by
-block): at typical the drives take 19.8 of 37.2 mW at θ = 30, 1.87 times what ideal 50 ps ramps
-on the switch gates draw, and the stage gives 11.5%. Even with ideal gates and the detector
+block): at typical the drives take 19.9 of 36.2 mW at θ = 30, 1.87 times what ideal 50 ps ramps
+on the switch gates draw, and the stage gives 11.8%. Even with ideal gates and the detector
 stopped the slow corners stay at 12.1% (slow_hot) and 13.1% (slow_cold), because the stage's own
 AM-PM puts node B about 23° past -120° there and the combiner loses 53% of its input at back-off
 (doc/design_notes.rst, Efficiency at θ = 30 out of reach).
@@ -138,8 +149,9 @@ AM-PM puts node B about 23° past -120° there and the combiner loses 53% of its
 ### Calibration against skew
 
 `make skews` runs the system bench at typical with 0, -4 and +4 ps of skew (extracted core). The
-search ends at code 31 for all three, with nulls of 22.8, 27.0 and 20.0 dB (0, -4 and +4 ps), so it
-does not follow the skew today.
+search ends at code 31 for all three, with nulls of 23.5, 28.0 and 20.5 dB (0, -4 and +4 ps). With
++8 ps (CI run) it ends at code 15, so the search follows the skew only once the skew brings the
+balance inside the window.
 
 ### Crossed corners
 
@@ -155,11 +167,11 @@ schematic.
 | output_stage, Ron n/p and output into the peak load | 2.80 / 3.07 Ω, 11.4 dBm | 3.09 / 4.68 Ω, 10.6 dBm | 1.63 / 2.09 Ω, 14.6 dBm | 2.38 / 4.02 Ω, 11.4 dBm |
 | combiner, loss at θ = 90 | 0.92 dB | 0.92 dB | 1.15 dB | 1.15 dB |
 | null bench, null and alignment codes | 13.4, 10.1 | 20.3, 12.5 | 10.9, 9.7 | 21.3, 12.9 |
-| phase_detector, balance with ideal squares | no flip from -10 to +30 ps | no flip | +16.7 ps | no flip |
+| phase_detector, balance with ideal squares | +4.7 ps | early low from -10 to +30 ps | early high from -10 to +30 ps | no clean decision |
 
-What failed: the phase detector's own bench finds no balance within its range at fast_hot_low,
-slow_fast_passives and slow_cold, and balances 16.7 ps late at fast_slow_passives. These are
-listed in signoff/pending. The trim window at fast_hot_low (-13.4 to +11.8 ps) still holds the
+What failed: the phase detector's own bench finds no balance within -10 to +30 ps at
+slow_fast_passives and fast_slow_passives, and at slow_cold early ends at 0.61 V in the last step
+of its search, so the bench gives no decision time. These are listed in signoff/pending. The trim window at fast_hot_low (-13.4 to +11.8 ps) still holds the
 null code with ±8 ps of skew there (codes 3.5 to 23.2). The output stage's 10.6 dBm at
 slow_fast_passives is its block bench's single branch into the peak load, not a row. Every other
 block works at every crossing.
@@ -184,18 +196,21 @@ run the whole stage with the core extracted, and the others run their block's sc
 | output_stage | power that ideal 50 ps ramps on the switch gates draw, a branch; drive over it | 5.32 mW (A), 5.06 mW (B); 1.87 | 1.5 to 1.8 |
 | output_stage | output into the peak branch load | 13.04 dBm | |
 | output_stage | input capacitance | 31.2 fF | about 25 fF |
-| phase_detector | balance with ideal squares into 1 pF | -1.19 ps | |
-| phase_detector | decision time, 1 ps from the balance | 86.5 ps | ≤ 204 ps |
-| phase_detector | power from vdd, from out_a and out_b | 1.09 mW, 0.50 mW | ≤ 0.5 mW |
+| phase_detector | balance with ideal squares into 1 pF | +12.0 ps | |
+| phase_detector | decision time, 1 ps from the balance | 68.6 ps | ≤ 204 ps |
+| phase_detector | power from vdd, from out_a and out_b, while calibrating | 1.85 mW, 0.54 mW | ≤ 0.5 mW |
+| phase_detector | supply power once stopped, the common-mode divider | 0.02 mW (power_blocks bench) | nothing drawn |
 | combiner | section transfer ratio, phase difference | 1.000, 0.000° | within 1% and 0.5° |
 | combiner | net susceptance at out_a, out_b (θ = 90) | +25.1 mS, -25.2 mS | ±30 mS |
 | combiner | loss at θ = 90, at θ = 30 | 1.02 dB, 1.84 dB | ≤ 1 dB at θ = 90 |
-| null (extracted core) | null code at θ = 0, alignment code at θ = 90 | 16.9, 12.9 (step 4.0 codes) | window centre 15.5 |
-| detector_stage (extracted core) | balance at code 16 | no flip from -16 to +16 ps | null code + ½ LSB |
+| null (extracted core) | null code at θ = 0, alignment code at θ = 90 | 17.7, 13.6 (step 4.1 codes) | window centre 15.5 |
+| detector_stage (extracted core) | balance at code 16, from either start of the SR latch | +9.9 ps | null code + ½ LSB |
 
-The phase detector's own bench finds no balance between -10 and +30 ps at slow_hot and slow_cold,
-and 3.2 ps at fast_cold, so its inputs' real shapes matter more than this bench can show. The
-detector_stage bench on the schematic gives the balance in the stage at every corner (doc/design_notes.rst).
+At the other corners the phase detector's own bench balances at -5.8 ps (slow_hot) and +11.5 ps
+(fast_cold), and at slow_cold it finds no clean decision, so its inputs' real shapes matter more
+than this bench can show. In the stage (detector_stage bench, extracted core, both starts) the
+balance is +12.6 ps at fast_cold, and at slow_hot and slow_cold early stays high from -16 to
++16 ps.
 
 ### Simulation time
 
@@ -221,7 +236,7 @@ Benches):
 | windows placed from done and sized from measured settling | 0.9 ns of the system run's 85 ns |
 | the whole-stage benches at reltol 1e-3 with 4 ps steps | about half of each system, power and recal run: 3.8 CPU-minutes a system run |
 | the idle bench with 100 ps steps | 50 s a run to 5 s, 16 runs |
-| the model, core_power and limiter benches at reltol 1e-3, and KLU in the whole stage | about 40% of the model and limiter runs, 5% of the whole stage's; KLU moved mismatch sample 6 from code 31 to code 0, where the detector keeps the state it starts in (doc/design_notes.rst) |
+| the model, core_power and limiter benches at reltol 1e-3, and KLU in the whole stage | about 40% of the model and limiter runs, 5% of the whole stage's; KLU moved mismatch sample 6 of the earlier detector, which kept the state it started in, from code 31 to code 0 (doc/design_notes.rst) |
 
 ## Running it
 
