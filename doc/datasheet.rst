@@ -48,8 +48,9 @@ release. One bit is decided on each rising edge of clk from the detector's flag,
 the falling edge. done rises with the last bit, on the tenth rising edge of clk after the
 release, so 9 to 10 control cycles after it depending on where the release falls in the clock
 period (logic bench; the system bench releases 0.5 ns before an edge and reads 9.24 cycles), and the
-code then holds until the next reset. After done the source may step θ freely. A reset pulse
-restarts the search, which again waits for θ = 90.
+code then holds until the next reset. After done the source may step θ freely, and done, through
+a buffer at the stop input, holds the detector in precharge so that it draws no supply current. A
+reset pulse restarts the detector and the search, which again waits for θ = 90.
 
 Electrical characteristics
 --------------------------

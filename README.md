@@ -128,15 +128,15 @@ drawn core runs, is capacitance only, so no run sees these resistances. With the
 of the kit's technology LEF the same paths come to 0.058 to 0.150 Ω, and the kit gives no
 temperature coefficient (signoff/pending, budget:wiring).
 
-The stretch rows (null 36 dB, efficiency 20% at θ = 30) are missed. The drawn detector is a
-mirror image, and its flag follows the phase whichever state its SR latch powers up in (power and
-detector_stage benches, both starts). It balances late, though. At code 16 the detector_stage
-bench on the extracted core flips at +9.9 ps of skew at typical and +12.6 ps at fast_cold, 8 to
-13 ps past the null code, and not within ±16 ps at the slow corners. So the search ends at code 31 in six of the
-eight corner runs, and only typical and fast_cold with +8 ps end inside the window (codes 15 and
-23). The extracted trim cell also moves B by only 0.8 ps a code, so -8 ps of skew falls outside
-the window at the slow corners. The open items, with their reasons, are in `signoff/pending`, and
-the design failures behind them in doc/design_notes.rst.
+The stretch rows (null 36 dB, efficiency 20% at θ = 30) are missed. The drawn detector is a mirror
+image, and its flag follows the phase whichever state its SR latch powers up in (power and
+detector_stage benches, both starts). It balances late, though. At code 16 the detector_stage bench
+on the extracted core flips at +9.9 ps of skew at typical and +12.6 ps at fast_cold, 8 to 13 ps past
+the null code, and not within ±16 ps at the slow corners. So the search ends at code 31 in six of
+the eight corner runs, and only typical and fast_cold with +8 ps end inside the window (codes 15 and
+23). The extracted trim cell also moves B by only 0.8 ps a code, so -8 ps of skew falls outside the
+window at the slow corners. The open items, with their reasons, are in `signoff/pending`, and the
+design failures behind them in doc/design_notes.rst.
 
 The efficiency at θ = 30 is out of reach for this output stage. `make power-blocks` measures the
 DC power of each block on the schematic with the trim at the null code (datasheet, Power by
