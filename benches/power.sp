@@ -2,11 +2,19 @@
 .param b_skew=0
 
 * The detector's SR latch starts with early high (1 V) or low (0 V). Left to the operating point
-* it takes one state or the other, and on a chip it can power up either way.
+* it takes one state or the other, and on a chip it can power up either way. A supply ramped from
+* 0 V starts every node at 0 V, and the latch takes the state that the ramp leaves.
 .param early_start=1
 
+* The supply is held from the operating point, or, with supply_ramp set, rises linearly from 0 V
+* over supply_ramp with the carriers running, and reset is released supply_up after it is full.
+.param supply_ramp=0 supply_up=2n
+.param release={supply_ramp + supply_up}
+.param supply_start={vdd * max(0, 1 - supply_ramp / 1p)}
+
 .include stage.inc
-.ic v(early)={early_start}
+vdd vdd 0 pwl(0 {supply_start} {supply_ramp + 1p} {vdd})
+.ic v(early)={early_start * supply_start / vdd}
 
 * Source schedule, in seconds after the source saw done: theta = 90 (carriers in phase) for a
 * window, a 1 ns step to theta = 30 (B lags A by 120 degrees), and a second window there. Each
@@ -20,7 +28,7 @@
 .func offset_deg(since) {120 * ramp(since - theta90_end)}
 
 * Reset falls at 0.3 ns, because the logic needs an edge to leave its unknown state.
-vreset reset_n 0 pwl(0 {vdd} 200p {vdd} 300p 0 {release} 0 {release + 100p} {vdd})
+vreset reset_n 0 pwl(0 {vdd} 200p {vdd} 300p 0 {supply_ramp + supply_up} 0 {supply_ramp + supply_up + 100p} {vdd})
 vfollow source_done done 0
 
 .save v(rf) i(vdd) v(done) v(t0) v(t1) v(t2) v(t3) v(t4)

@@ -1,7 +1,9 @@
 * eldrix recalibration after a one-clock reset pulse while running at theta = 30
 .param b_skew=0
 
+.param release=2n
 .include stage.inc
+vdd vdd 0 {vdd}
 
 * The source synchronises done, so it sees done three clocks late, both when it rises and when
 * it falls, and holds theta = 90 while it sees done low.

@@ -3,13 +3,12 @@
 .include ../cells/eldrix.spice
 
 .param freq=2.45e9 clock_period={1 / 153e6} edge=37.5e-12
-.param release=2e-9 first_edge=2.5n
+* The including deck defines release, when reset is released, and the supply vdd.
+.param first_edge={release + 0.5n}
 
 * done rises on the tenth clock edge after release, and crosses half the supply about 1.1 ns
 * after that edge. Benches stop a little after done_by plus their windows.
 .param done_by={first_edge + 9 * clock_period + 1.5n}
-
-vdd vdd 0 {vdd}
 
 * The whole stage runs at ngspice's default reltol with steps of at most 4 ps, in about half the
 * time of reltol 1e-4 and 2 ps. Power, back-off, null and final code moved by at most 0.02 dB and

@@ -2,7 +2,9 @@
 .param skew=0
 .param b_skew={skew}
 
+.param release=2n
 .include stage.inc
+vdd vdd 0 {vdd}
 
 * Source schedule, in seconds after the source saw done: a window at theta = 90, a 1 ns step
 * to theta = 30 and a window, a 1 ns step to theta = 0 and a window. Each window starts once the
