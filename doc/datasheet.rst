@@ -95,12 +95,17 @@ routes eldrix_cal with no violation and 2.28 ns of setup slack and 0.125 ns of h
 slow and fast Liberty corners with a 5% derate (logic and flow benches, run of ``make logic`` and
 ``make flow``).
 
-The power, efficiency and DC power at θ = 90 hold whichever state the detector's SR latch powers
-up in. The power bench runs each corner with the latch started both ways, and the search ends at
-the same code from both (code 31 at every corner), so the figures above are those of both starts.
-The rows marked missed are open. The detector balances late (at code 16, +9.9 ps of skew at
-typical and +12.6 ps at fast_cold, none within ±16 ps at the slow corners, detector_stage bench on
-the extracted core), so the search ends at code 31 in six of the eight corner runs, and the null
+At typical and fast_cold the power, efficiency and DC power at θ = 90 hold whichever state the
+detector's SR latch powers up in: the power bench runs each corner with the latch started both
+ways, and the search ends at the same code from both. At slow_hot and slow_cold the detector makes
+no decision, so the search ends at code 31 or code 0 depending on how the chip powers up. With the
+supply held from the operating point both starts end at code 31, but after a 100 ns supply ramp
+the search ends at code 0, and the output at θ = 90 falls to 10.95 dBm and the efficiency to 27.9%
+at slow_hot, below their limits (11.18 dBm and 29.2% at slow_cold; power bench with supply_ramp,
+no skew, extracted core). The rows marked missed are open. The detector balances late (at code 16,
++9.9 ps of skew at typical and +12.6 ps at fast_cold, detector_stage bench on the extracted core),
+makes no decision at the slow corners, and its flag keeps memory of its last decisions, so the
+search ends at code 31 in six of the eight corner runs, and the null
 and the back-off ratio follow from that code rather than from the skew. The efficiency at θ = 30
 is out of reach for this output stage. The reasons, with the attempts made, are in
 doc/design_notes.rst and the open items in signoff/pending.

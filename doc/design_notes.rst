@@ -455,7 +455,9 @@ Detector kept its power-up state
       slow_hot the last winner's output was not back near vdd when the next evaluation began (the
       clock's low phase is about 120 ps there), so it won again. Shielding the latch's analog
       tracks, a 12 µm output equalizer, a clock inverter twice as wide, and the latch moved next to
-      the centre line, which cut oa and ob from 37 to 29 fF, removed both.
+      the centre line, which cut oa and ob from 37 to 29 fF, removed the first at typical. At the
+      slow corners the latch still makes no decision (No decision at the slow corners after a slow
+      supply ramp).
 
    The drawn detector now has the latch, its precharge and the restoring stage next to the centre
    line, the SR latch halves outside them and then the input pair halves (A B | B A). B's devices
@@ -465,13 +467,12 @@ Detector kept its power-up state
    mirrored order about the latch outputs, between run, vss and vdd as shields, with a free track
    between each. Extracted, oa and ob carry 29.0 and 29.4 fF and pa and pb 24.7 and 26.5 fF.
 
-   In the CI run each corner's search ends at the same code from both starts (code 31 at every
-   corner in the power bench), and the peak rows pass from both: 13.05 dBm, 34.6% and 58.30 mW at
+   In the CI run each corner's search from the operating point ends at the same code from both
+   starts (code 31 at every corner in the power bench), and the peak rows pass from both: 13.05 dBm, 34.6% and 58.30 mW at
    typical, 11.14 dBm and 30.5% at slow_hot. The detector_stage bench on the extracted core
-   balances at +9.9 ps at typical and +12.6 ps at fast_cold from either start and finds no flip
-   within ±16 ps at the slow corners. That is 8 to 13 ps later than the null code at the fast
-   corners and beyond the window at the slow ones, so the balance is still open under the null
-   rows. The larger latch and clock chain draw 1.85 mW from vdd while calibrating (phase_detector
+   balances at +9.9 ps at typical and +12.6 ps at fast_cold from either start, 8 to 13 ps later
+   than the null code, and makes no decision at the slow corners (next note but one), so the
+   balance is still open under the null rows. The larger latch and clock chain draw 1.85 mW from vdd while calibrating (phase_detector
    bench, typical, schematic), and the detector's offset over eight samples is 1.97 ps (1σ).
 
 DC power at peak with the branches aligned
@@ -482,6 +483,48 @@ DC power at peak with the branches aligned
    high. Its stop input holds the clock chain's NAND output high, so the latch stays in precharge
    and draws no supply current at peak (0.02 mW for the common-mode divider, power_blocks bench).
    pdc_peak reads 58.30 mW at typical from both starts (CI run).
+
+No decision at the slow corners after a slow supply ramp
+   At slow_hot and slow_cold the drawn StrongARM does not split its outputs within the clock's
+   high phase, so the restoring stage and the NOR latch are not set by the phase, and early keeps
+   what the start gives it. From the operating point both of the power bench's starts end at
+   code 31 at the slow corners, but with the supply ramped from 0 V over 100 ns (the rows ending in
+   _ramp, reset released 13 ns after the supply is full) the search ends at code 0 at both slow
+   corners: 10.95 dBm and 27.9% at slow_hot, 11.18 dBm and 29.2% at slow_cold (power bench, no
+   skew, extracted core). In the stage at code 16 with no logic (detector_follow bench), early
+   stays high at +30 ps at slow_hot from early low and at slow_cold from both starts.
+
+   A run that sweeps the skew slowly at code 16 (+30 to -30 ps over 20 ns and back, extracted
+   core, no logic) shows why a balance taken from a fresh start each time hides this: the flag has
+   memory. At typical it flips high at -0.4 ps on the way down and low again only at +21 ps on the
+   way up, and at slow_hot it never flips. The detector_stage bench's balances (+9.9 ps at typical)
+   lie between such thresholds.
+
+   Three attempts, each left out:
+
+   1. pa and pb precharged to vdd by 4 µm PMOS (two halves, one over each input half, in place of
+      the pa-pb equalizer), drawn, extracted and run through the whole sign-off. The flag then
+      followed ±30 ps at every corner from both starts and the _ramp rows passed (code 3, 11.03 dBm
+      and 28.5% at slow_hot; code 15 at slow_cold), but the held-supply search at slow_hot still
+      ended at code 3 from early high and 31 from early low, and the null at typical with +8 ps
+      fell from 28.2 to 18.2 dB (code 31) and function_typical rose from 7.69 to 9.40 dB. The
+      swept-skew run still showed the memory: -1.3 and +25.8 ps at typical, and one flip only
+      (-19.7 ps) at slow_hot. At slow_hot the StrongARM now decided for B but its output fell only
+      at the end of the high phase, and the restoring pulse on rb (0.85 V for about 100 ps) pulled
+      late only to 0.77 V, too little to set the NOR latch.
+   2. On top of 1, the NOR latch's set NMOS at 4 and 8 µm in place of 2 µm (extracted netlist
+      edited, swept-skew run): slow_hot still flipped only once, at -14.8 ps, and slow_cold once,
+      at -9.8 to -11.3 ps.
+   3. On top of 1, the restoring inverters doubled (4 and 8 µm), or the coupling resistors
+      halved to about 400 Ω (swept-skew runs as in 2): typical flipped at +3.4 and +22.0 ps and at
+      -5.1 and +25.8 ps, and slow_hot once only, at -12.2 and -22.4 ps.
+
+   The cause lies in the latch's speed at 1.08 V on the slow process: its outputs fall together
+   for most of a 200 ps high phase and split only at its end, so what is left from the last cycle
+   decides. Passing needs a detector whose decision completes well inside the high phase at the
+   slow corners, or that evaluates for longer (a clock at a fraction of the carrier), and whose
+   flag has no memory in a swept-skew run. The _ramp rows and detector_follows stay open with
+   these figures.
 
 Real-number model
 -----------------

@@ -72,6 +72,8 @@ run eldrix_cal in Icarus and in the OpenROAD flow.
 | eff_backoff, efficiency at θ = 30 | ≥ 15% | 8.7 | 7.5 | 8.2 | 9.4 | missed |
 | pdc_peak, DC power at θ = 90 | ≤ 60 mW | 58.3 | | | | met |
 | the same three started with early low (own rows), dBm / % / mW | as above | 13.05 / 34.6 / 58.3 | 11.14 / 30.5 | 11.47 / 33.0 | 13.77 / 33.7 | met |
+| the same peak power / efficiency after a 100 ns supply ramp (own rows, slow corners) | ≥ 11 dBm / ≥ 28% | | 10.95 / 27.9 | 11.18 / 29.2 | | missed |
+| detector_follows (own row), flag on the side of ±30 ps from both latch starts, worst | 100% | 100 | 0 | 0 | 100 | missed |
 | null at θ = 0, -8 ps / +8 ps | ≥ 30 dB | 37.6 / 28.2 | 29.9 / 23.6 | 26.0 / 27.2 | 44.7 / 20.8 | missed |
 | null_mismatch, 8 samples, both skews | ≥ 30 dB | 16.78 to 48.84 | | | | missed |
 | cal_cycles, reset release to done | ≤ 12 | 9.24 | 9.24 | 9.24 | 9.24 | met |
@@ -90,12 +92,17 @@ run eldrix_cal in Icarus and in the OpenROAD flow.
 | flow_setup_slack, slow and fast Liberty, 5% derate | ≥ 0 ns | 2.28 | | | | met |
 | flow_hold_slack, slow and fast Liberty, 5% derate | ≥ 0 ns | 0.125 | | | | met |
 | final trim code, -8 / +8 ps | | 31 / 15 | 31 / 31 | 31 / 31 | 31 / 23 | |
-| final trim code of the power bench, early high / low at the start | | 31 / 31 | 31 / 31 | 31 / 31 | 31 / 31 | |
+| final trim code of the power bench, early high / low at the start, and after a 100 ns supply ramp | | 31 / 31 | 31 / 31, 0 | 31 / 31, 0 | 31 / 31 | |
 
 The power bench starts the detector's SR latch with early high, as the operating point leaves it,
 for the locked rows, and with early low for the rows of our own, because a chip can power up
-either way. The detector's flag follows the phase from either start, so each corner's search
-ends at the same code from both, and the peak rows hold from both.
+either way. At typical and fast_cold the detector's flag follows the phase from either start, so
+the search ends at the same code from both and the peak rows hold from both. At slow_hot and
+slow_cold the detector makes no decision, so the search ends at code 31 or code 0 depending on how
+the chip powers up. From the operating point both starts end at 31, but after a 100 ns supply
+ramp (reset released 13 ns after the supply is full) the search ends at code 0, and pout_peak and
+eff_peak fail at slow_hot there: 10.95 dBm and 27.9% (power bench with supply_ramp, no skew).
+At slow_cold the same run reads 11.18 dBm and 29.2%.
 
 The recal bench calibrates with no skew, lets the source run at θ = 30 for a settled ten-cycle
 window (4.81 dBm into 50 Ω at typical, the same as the power bench), then pulses reset for one
@@ -113,7 +120,8 @@ step (to -1.67 LSB at typical in an earlier run), but CI catches it on the trim 
 which takes one short run in place of the model bench at every corner.
 
 The run ends in `SIGNOFF PASS` for the core and `SIGNOFF OPEN` for the stage, whose only failures
-are the five rows still open (eff_backoff, null, null_mismatch, function_typical and function),
+are the eight rows still open (pout_peak_ramp, eff_peak_ramp, detector_follows, eff_backoff,
+null, null_mismatch, function_typical and function),
 so no release of the stage is cut.
 
 The drawn core alone (`signoff run signoff/core.toml`, same run) passes DRC and LVS and gives
@@ -129,10 +137,13 @@ of the kit's technology LEF the same paths come to 0.058 to 0.150 Ω, and the ki
 temperature coefficient (signoff/pending, budget:wiring).
 
 The stretch rows (null 36 dB, efficiency 20% at θ = 30) are missed. The drawn detector is a mirror
-image, and its flag follows the phase whichever state its SR latch powers up in (power and
-detector_stage benches, both starts). It balances late, though. At code 16 the detector_stage bench
-on the extracted core flips at +9.9 ps of skew at typical and +12.6 ps at fast_cold, 8 to 13 ps past
-the null code, and not within ±16 ps at the slow corners. So the search ends at code 31 in six of
+image. At typical and fast_cold its flag follows the phase whichever state its SR latch powers up
+in (power, detector_stage and detector_follow benches, both starts), but it balances late: at
+code 16 the detector_stage bench on the extracted core flips at +9.9 ps of skew at typical and
++12.6 ps at fast_cold, 8 to 13 ps past the null code. At the slow corners it makes no decision,
+and it does not flip at ±30 ps either. Its flag also has memory: with the skew swept slowly from
++30 to -30 ps and back at code 16 it flips at -0.4 ps and +21 ps at typical (one-off run, extracted
+core, no logic; doc/design_notes.rst). So the search ends at code 31 in six of
 the eight corner runs, and only typical and fast_cold with +8 ps end inside the window (codes 15 and
 23). The extracted trim cell also moves B by only 0.8 ps a code, so -8 ps of skew falls outside the
 window at the slow corners. The open items, with their reasons, are in `signoff/pending`, and the
