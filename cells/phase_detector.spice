@@ -83,7 +83,8 @@ xeqp pa clock pb vdd sg13_lv_pmos w=8u l=0.13u ng=2
 
 * Restoring stage. Each inverter turns its falling output into a full-swing pulse, and the
 * cross-coupled pull-downs let only the first one through, so a split of a few tenths of a volt
-* still sets the SR latch.
+* sets the SR latch at typical and fast_cold. At the slow corners the outputs split only at the
+* end of the high phase, the pulse is too short to set the latch, and early keeps its last state.
 xrna ra oa vss vss sg13_lv_nmos w=2u l=0.13u
 xrpa ra oa vdd vdd sg13_lv_pmos w=4u l=0.13u
 xrnb rb ob vss vss sg13_lv_nmos w=2u l=0.13u

@@ -226,11 +226,12 @@ balance is +12.6 ps at fast_cold, and at slow_hot and slow_cold early stays high
 ### Simulation time
 
 The clean-clone CI run behind the tables above (`taskset -c 0,1 bash .ci/run` in a fresh clone
-with an empty HOME and nothing beside it but a copy of shared) took 81.7 minutes of wall time
-and 158 CPU-minutes (user and system, from /usr/bin/time). CI allows 120 minutes, and the
-project holds itself to 100 on two cores. No 8-core run was made. Runs under eight-way load took
-about 1.8 times their quiet time before, which would put an 8-core run of this CPU total near
-40 minutes, so the 30 minutes aimed at on 8 cores is counted as missed.
+with an empty HOME and nothing beside it but a copy of shared) took 45.2 minutes of wall time
+and 89 CPU-minutes (user and system, from /usr/bin/time), with the ramp rows (two runs of 190 ns
+of the whole stage) and the 16 detector_follow runs in it. The same kind of run of an earlier
+commit took 81.7 minutes and 158 CPU-minutes on this machine, with fewer runs; what made the
+difference was not looked into. CI allows 120 minutes, and the project holds itself to 100 on two
+cores. No 8-core run was made.
 
 Before this work, a clean-clone `.ci/run` on 8 cores took 60 minutes and 315 CPU-minutes, and
 the README estimated 105 to 115 minutes on two. On this machine a system run of the extracted core
