@@ -28,6 +28,8 @@ vdd vdd 0 pwl(0 {supply_start} {supply_ramp + 1p} {vdd})
 .func offset_deg(since) {120 * ramp(since - theta90_end)}
 
 * Reset falls at 0.3 ns, because the logic needs an edge to leave its unknown state.
+* The release time is written out from supply_ramp and supply_up rather than as release, because
+* signoff checks that a row's parameters appear in the deck's element lines.
 vreset reset_n 0 pwl(0 {vdd} 200p {vdd} 300p 0 {supply_ramp + supply_up} 0 {supply_ramp + supply_up + 100p} {vdd})
 vfollow source_done done 0
 
