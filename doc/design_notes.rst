@@ -500,7 +500,7 @@ No decision at the slow corners after a slow supply ramp
    way up, and at slow_hot it never flips. The detector_stage bench's balances (+9.9 ps at typical)
    lie between such thresholds.
 
-   Three attempts, each left out:
+   Four attempts, each left out:
 
    1. pa and pb precharged to vdd by 4 µm PMOS (two halves, one over each input half, in place of
       the pa-pb equalizer), drawn, extracted and run through the whole sign-off. The flag then
@@ -518,13 +518,53 @@ No decision at the slow corners after a slow supply ramp
    3. On top of 1, the restoring inverters doubled (4 and 8 µm), or the coupling resistors
       halved to about 400 Ω (swept-skew runs as in 2): typical flipped at +3.4 and +22.0 ps and at
       -5.1 and +25.8 ps, and slow_hot once only, at -12.2 and -22.4 ps.
+   4. The latch's PMOS at 8 µm and the output precharge at 16 µm in place of 4 and 8 µm, because
+      at slow_hot the last winner's output was still about 0.1 V below the other when the next
+      evaluation began. Drawn (DRC and LVS clean), extracted and put through the whole sign-off
+      (``make signoff``, 8 cores). detector_follows then passed at every corner, but from the
+      operating point the slow_hot search ended at code 0 from early high, so pout_peak and
+      eff_peak failed there (10.94 dBm and 27.93%), the _ramp rows still read 10.95 dBm and
+      27.95%, and at typical with +8 ps the search ended at code 31 (null 18.2 dB, function_typical
+      9.40 dB). In the swept-skew run (the committed extraction with these widths scaled) the flag
+      flipped at -3.9 and +20.8 ps at typical and once only, at -23.2 ps, at slow_hot.
 
    The cause lies in the latch's speed at 1.08 V on the slow process: its outputs fall together
-   for most of a 200 ps high phase and split only at its end, so what is left from the last cycle
-   decides. Passing needs a detector whose decision completes well inside the high phase at the
-   slow corners, or that evaluates for longer (a clock at a fraction of the carrier), and whose
-   flag has no memory in a swept-skew run. The _ramp rows and detector_follows stay open with
-   these figures.
+   for most of a 200 ps high phase and split only at its end, and the restoring pulse that is
+   left before precharge is too short to set the NOR latch, so what is left from the last cycle
+   decides. We bounded it with ideal parts, each in a one-off run:
+
+   - The schematic StrongARM alone, with an ideal clock (50 ps edges), its inputs held through
+     800 Ω and the restoring stage and NOR latch behind it. At slow_hot its outputs split almost in
+     proportion to the input within the high phase (0.06, 0.23 and 0.65 V for 4, 16 and 64 mV),
+     and early follows a reversal of the input only at 64 mV. With a 360 ps high phase, as a clock
+     at half the carrier would give, it follows 4 mV at slow_hot and 1 mV at typical. In this
+     bench the schematic's output equalizer (four fingers, so unequal source and drain areas)
+     biased the latch by more than 4 mV at typical, and swapping its drain and source moved the
+     bias from A to B. The drawn equalizer is its own mirror image.
+   - In the stage (extracted core, code 16, the swept-skew run above), with the detector's clock
+     replaced by an ideal clock at half the carrier that rises where its own clock rises: +1.9 and
+     +11.3 ps at typical and -12.7 and +28.1 ps at slow_hot with the sizes of attempt 4, and no
+     flip at slow_cold with either size. There, with today's sizes, the latch's output fell to
+     0.11 V at +28 ps, but only about 50 ps before precharge, and ra's pulse (0.83 V) did not
+     clear early.
+   - The latch's inputs driven by an ideal amplifier from the coupled nodes, so that no kickback
+     reaches the filters. With a gain of 1 the committed detector flipped at -4.0 and +11 ps at
+     typical and not at all at the slow corners. With a gain of 4 and the sizes of attempt 4:
+     -5.1 and +4.9 ps at typical, -11.1 and +14.4 ps at slow_hot, and -6.6 and +15.6 ps at
+     slow_cold. At slow_hot the StrongARM's own decision then changed at -1.1 and +7.2 ps, and
+     the NOR latch added the rest.
+   - An ideal capture, taken from the swept-skew runs of attempt 4 as the sign of ob - oa at each
+     falling clock edge: +8.7 and +13.3 ps at typical, +7.9 and +15.3 ps at slow_hot and +9.1 and
+     +17.9 ps at slow_cold, against the flag's -3.9 and +20.8 ps at typical and a single flip at
+     each slow corner.
+
+   So neither a longer evaluation nor four times the input removes the memory at the slow
+   corners, because the flag is set by a pulse that ends when the latch precharges, while the
+   latch's own decision at the end of its evaluation keeps a window of 5 to 9 ps. Passing needs a
+   capture stage that holds that decision through the precharge (a second latch sampled at the
+   end of the evaluation, reset each cycle) in place of the SR latch set by the restoring pulse,
+   and then more gain ahead of the latch for the rest of the window. The _ramp rows and
+   detector_follows stay open with these figures.
 
 Real-number model
 -----------------

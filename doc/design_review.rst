@@ -482,5 +482,5 @@ it breaks.
      - At the slow corners the detector makes no decision, so after a 100 ns supply ramp the
        search ends at code 0 and pout_peak and eff_peak fail at slow_hot.
      - serious
-     - Three detector attempts left out; open.
+     - Four detector attempts left out; open.
      - The ``_ramp`` rows and ``detector_follows`` (open).
