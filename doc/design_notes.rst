@@ -553,18 +553,24 @@ No decision at the slow corners after a slow supply ramp
      -5.1 and +4.9 ps at typical, -11.1 and +14.4 ps at slow_hot, and -6.6 and +15.6 ps at
      slow_cold. At slow_hot the StrongARM's own decision then changed at -1.1 and +7.2 ps, and
      the NOR latch added the rest.
+   - The precharge held off by an ideal delay after the tail turns off, so that the restoring pulse
+     lasts longer (sizes of attempt 4). With 60 ps at the full rate: +7.0 and +14.8 ps at
+     typical, but at the slow corners the precharge then never completed and the latch stuck.
+     With 100 ps and the ideal clock at half the carrier: +4.3 and +11.6 ps at typical, +1.8 and
+     +21.0 ps at slow_hot and one flip only (-0.7 ps) at slow_cold, with the latch's own decision
+     keeping 7 to 11 ps.
    - An ideal capture, taken from the swept-skew runs of attempt 4 as the sign of ob - oa at each
      falling clock edge: +8.7 and +13.3 ps at typical, +7.9 and +15.3 ps at slow_hot and +9.1 and
      +17.9 ps at slow_cold, against the flag's -3.9 and +20.8 ps at typical and a single flip at
      each slow corner.
 
-   So neither a longer evaluation nor four times the input removes the memory at the slow
-   corners, because the flag is set by a pulse that ends when the latch precharges, while the
-   latch's own decision at the end of its evaluation keeps a window of 5 to 9 ps. Passing needs a
-   capture stage that holds that decision through the precharge (a second latch sampled at the
-   end of the evaluation, reset each cycle) in place of the SR latch set by the restoring pulse,
-   and then more gain ahead of the latch for the rest of the window. The _ramp rows and
-   detector_follows stay open with these figures.
+   So neither a longer evaluation, a later precharge nor four times the input removes the memory at
+   the slow corners, because the flag is set by a pulse that ends when the latch precharges, while
+   the latch's own decision at the end of its evaluation keeps a window of 5 to 9 ps. Passing needs
+   a capture stage that holds that decision through the precharge without taking time from it (a
+   second latch sampled at the falling clock edge, reset each cycle) in place of the SR latch set
+   by the restoring pulse, and then more gain ahead of the latch for the rest of the window. The
+   _ramp rows and detector_follows stay open with these figures.
 
 Real-number model
 -----------------
