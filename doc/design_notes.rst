@@ -559,6 +559,11 @@ No decision at the slow corners after a slow supply ramp
      With 100 ps and the ideal clock at half the carrier: +4.3 and +11.6 ps at typical, +1.8 and
      +21.0 ps at slow_hot and one flip only (-0.7 ps) at slow_cold, with the latch's own decision
      keeping 7 to 11 ps.
+   - A transistor capture in the extracted netlist (not drawn): a PMOS-input StrongARM on oa and
+     ob, clocked with the precharge and reset during the evaluation, in place of the restoring
+     stage. It never set the NOR latch (±30 ps, both starts, every corner). At typical the
+     precharge raised the winner's output within about 40 ps, before the capture's tail was fully
+     on.
    - An ideal capture, taken from the swept-skew runs of attempt 4 as the sign of ob - oa at each
      falling clock edge: +8.7 and +13.3 ps at typical, +7.9 and +15.3 ps at slow_hot and +9.1 and
      +17.9 ps at slow_cold, against the flag's -3.9 and +20.8 ps at typical and a single flip at
@@ -567,10 +572,11 @@ No decision at the slow corners after a slow supply ramp
    So neither a longer evaluation, a later precharge nor four times the input removes the memory at
    the slow corners, because the flag is set by a pulse that ends when the latch precharges, while
    the latch's own decision at the end of its evaluation keeps a window of 5 to 9 ps. Passing needs
-   a capture stage that holds that decision through the precharge without taking time from it (a
-   second latch sampled at the falling clock edge, reset each cycle) in place of the SR latch set
-   by the restoring pulse, and then more gain ahead of the latch for the rest of the window. The
-   _ramp rows and detector_follows stay open with these figures.
+   a capture stage that samples that decision before the precharge begins and holds it through the
+   precharge without taking time from it (a second latch clocked just ahead of the precharge, reset
+   each cycle) in place of the SR latch set by the restoring pulse, and then more gain ahead of the
+   latch for the rest of the window. The _ramp rows and detector_follows stay open with these
+   figures.
 
 Real-number model
 -----------------
