@@ -555,7 +555,8 @@ No decision at the slow corners after a slow supply ramp
      the NOR latch added the rest.
    - The precharge held off by an ideal delay after the tail turns off, so that the restoring pulse
      lasts longer (sizes of attempt 4). With 60 ps at the full rate: +7.0 and +14.8 ps at
-     typical, but at the slow corners the precharge then never completed and the latch stuck.
+     typical, but at slow_hot the precharge then never completed and the latch stuck, and
+     slow_cold did not flip either.
      With 100 ps and the ideal clock at half the carrier: +4.3 and +11.6 ps at typical, +1.8 and
      +21.0 ps at slow_hot and one flip only (-0.7 ps) at slow_cold, with the latch's own decision
      keeping 7 to 11 ps.
