@@ -226,11 +226,11 @@ balance is +12.6 ps at fast_cold, and at slow_hot and slow_cold early stays high
 ### Simulation time
 
 The latest clean-clone CI run (`taskset -c 0,1 bash .ci/run` in a fresh clone with an empty HOME
-and nothing beside it, while one-off simulations used the machine's other cores) gave the figures
-in the tables above and took 39.5 minutes of wall time and 78 CPU-minutes (user and system, from
+and a copy of shared beside it, so that the lock was compared) gave the figures in the tables
+above and took 40.8 minutes of wall time and 80 CPU-minutes (user and system, from
 /usr/bin/time), with the ramp rows (two runs of 190 ns of the whole stage) and the 16
-detector_follow runs in it. The run before it, with a copy of shared beside the clone, gave the
-same figures in 45.2 minutes and 89 CPU-minutes. The same kind of run of an earlier
+detector_follow runs in it. A run with nothing beside the clone, while one-off simulations used
+the machine's other cores, gave the same figures in 39.5 minutes and 78 CPU-minutes. The same kind of run of an earlier
 commit took 81.7 minutes and 158 CPU-minutes on this machine, with fewer runs; what made the
 difference was not looked into. CI allows 120 minutes, and the project holds itself to 100 on two
 cores. No 8-core run was made.
